@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+"""ITRIM search for a 62.5 ps LSB on the loaded ring."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from homingtimer import ring  # noqa: E402
+
+
+def main():
+    header, netlist, folder = ring.signoff_paths()
+    itrim_ua, lsb_ps, _ = ring.trim(header, netlist, folder, target_ps=62.5, rel_tol=0.005, steps=6)
+    print(f"lsb_ps = {lsb_ps:.4f}")
+    print(f"itrim_ua = {itrim_ua:.4f}")
+    print(f"itrim_ratio = {itrim_ua / ring.TYPICAL_ITRIM_UA:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""tdc: whole-TDC conversions on transistors with the logic in d_cosim."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from homingtimer import ring, spice  # noqa: E402
+from homingtimer.tdc import (Conversion, code_from_bits, nonmonotonic, start_offset,  # noqa: E402
+                             worst_code_error)
+
+LSB = 62.5e-12
+COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
+TOP = ROOT / "analog" / "homingtimer.spice"
+WORKERS = 4
+EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
+RCLK_PERIOD = 4e-9
+T_START = 4e-9           # after POR_N and up to two RST_N pulses
+READOUT = 18.5e-9        # stop to CODE: samples, synchroniser, one more RCLK cycle, 4 ns period
+FIRST_CODE = 16          # N position 0
+CODE_STEP = 29           # reaches all eight fine codes and both sides of each zone
+AFTER_RANGE = 16.5e-9
+
+# Logic energy from the typical Liberty (sg13g2_dfrbpq_1): about 32 fJ a clock cycle and
+# 25 fJ an output toggle; combinational logic taken as half as much again.
+FLOP_CYCLE_J = 32e-15
+FLOP_TOGGLE_J = 25e-15
+COMBINATIONAL_SHARE = 1.5
+COUNTER_FLOPS = 6
+READOUT_FLOPS = 12
+
+
+def pulse_pwl(edges, high):
+    """PWL points for a list of (time, level) steps with 50 ps edges."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for time, new in edges:
+        points.append((time, level))
+        level = high if new else 0.0
+        points.append((time + EDGE, level))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def clock_pwl(period, stop, high):
+    points = [(0.0, 0.0)]
+    time = period / 2
+    level = 0.0
+    while time < stop:
+        points.append((time, level))
+        level = high - level
+        points.append((time + EDGE, level))
+        time += period / 2
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    stop_time = T_START + interval
+    end = stop_time + READOUT
+
+    # one RST_N rise gives chop 1, two give chop 0
+    reset = [(1.5e-9, 1)] if chop else [(1.0e-9, 1), (1.8e-9, 0), (2.6e-9, 1)]
+    stops = [(T_START - 1.5e-9, 1), (T_START - 1.0e-9, 0)]
+    if hold_stop:
+        stops += [(T_START - 0.5e-9, 1), (T_START + 0.5e-9, 0)]
+    stops += [(stop_time, 1), (stop_time + 0.5e-9, 0), (stop_time + 1.5e-9, 1), (stop_time + 2e-9, 0)]
+    stops.sort()
+
+    codes = " ".join(f"v(code{k})" for k in range(8))
+    return f"""tdc conversion
+.include {header}
+.include {netlist}
+.include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include {TOP}
+.param dclk={dclk:.4e}
+.model homingtimer_cosim_model d_cosim(simulation="{COSIM}" delay=10p)
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iitrim vdda itrim {itrim:.6e}
+ritrim vdda itrim 1e6
+vstart start_src 0 pwl({pulse_pwl([(T_START, 1)], vdd)})
+rstart start_src start 50
+vstop stop_src 0 pwl({pulse_pwl(stops, vdd)})
+rstop stop_src stop 50
+vpor por_src 0 pwl({pulse_pwl([(0.5e-9, 1)], vddd)})
+rpor por_src por_n 50
+vrst rst_src 0 pwl({pulse_pwl(reset, vddd)})
+rrst rst_src rst_n 50
+vrclk rclk_src 0 pwl({clock_pwl(RCLK_PERIOD, end, vddd)})
+rrclk rclk_src rclk 50
+xdut vdda vddd 0 itrim start stop por_n rst_n rclk code0 code1 code2 code3 code4 code5 code6 code7
++ valid over homingtimer
+xl0 code0 0 cparasitic c=5f
+xl1 code1 0 cparasitic c=5f
+xl2 code2 0 cparasitic c=5f
+xl3 code3 0 cparasitic c=5f
+xl4 code4 0 cparasitic c=5f
+xl5 code5 0 cparasitic c=5f
+xl6 code6 0 cparasitic c=5f
+xl7 code7 0 cparasitic c=5f
+xlv valid 0 cparasitic c=5f
+xlo over 0 cparasitic c=5f
+.option method=gear reltol=1e-4
+.control
+save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p)
+tran 10p {end:.6e}
+"""
+
+
+def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_stop=False,
+                   expect_over=False, power=False):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    stop_time = T_START + interval
+    end = stop_time + READOUT
+    deck = conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop)
+    deck += f"let tend = {end - 0.1e-9:.6e}\n"
+    for k in range(8):
+        deck += f"meas tran b{k} find v(code{k}) at=$&tend\n"
+    deck += "meas tran vv find v(valid) at=$&tend\nmeas tran vo find v(over) at=$&tend\n"
+    deck += "".join(f'echo "bit{k} = $&b{k}"\n' for k in range(8))
+    deck += 'echo "valid_v = $&vv"\necho "over_v = $&vo"\n'
+    if power:
+        window = (T_START, T_START + 16e-9)
+        deck += (f"meas tran ia avg i(vdda) from={window[0]:.6e} to={window[1]:.6e}\n"
+                 f"meas tran id avg i(vddd) from={window[0]:.6e} to={window[1]:.6e}\n"
+                 'echo "current_vdda = $&ia"\necho "current_vddd = $&id"\n')
+    deck += ".endc\n.end\n"
+    figures = spice.run(deck, folder, name="conversion")
+    bits = [level(figures, f"bit{k}", vddd) for k in range(8)]
+    conversion = Conversion(interval, code_from_bits(bits), level(figures, "valid_v", vddd) == 1,
+                            level(figures, "over_v", vddd) == 1, expect_over)
+    if power:
+        conversion.power = -(figures["current_vdda"] * vdd + figures["current_vddd"] * vddd)
+    return conversion
+
+
+def level(figures, name, vddd):
+    if name not in figures:
+        raise spice.SimulationError(f"{name} missing from the conversion log")
+    value = figures[name] / vddd
+    if 0.2 < value < 0.8:
+        raise spice.SimulationError(f"{name} is {figures[name]:.3f} V, neither 0 nor 1")
+    return 1 if value >= 0.8 else 0
+
+
+def flop_delay(header, folder):
+    """Clock-to-output delay of the counter flop (kit sg13g2_dfrbpq_1), worst of both edges."""
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
+    deck = f"""counter flop delay
+.include {header}
+.include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vddd vddd 0 {vddd}
+vclk clk_src 0 pulse(0 {vddd} 0.5n {EDGE} {EDGE} 0.5n 1n)
+rclk clk_src clk_in 50
+xck clk clk_in vddd 0 sg13g2_buf_2
+xwck clk 0 cparasitic c=12f
+xff q clk d rb vddd 0 sg13g2_dfrbpq_1
+xfb d q vddd 0 sg13g2_inv_1
+xload y q vddd 0 sg13g2_buf_1
+xwq q 0 cparasitic c=3f
+vrb rb 0 pwl(0 0 0.2n 0 0.25n {vddd})
+.option method=gear reltol=1e-4
+.control
+tran 1p 3.4n
+meas tran rise trig v(clk) val={vddd / 2} rise=2 targ v(q) val={vddd / 2} rise=1
+meas tran fall trig v(clk) val={vddd / 2} rise=3 targ v(q) val={vddd / 2} fall=1
+echo "rise_s = $&rise"
+echo "fall_s = $&fall"
+.endc
+.end
+"""
+    figures = spice.run(deck, folder, name="flop")
+    delays = [figures.get("rise_s"), figures.get("fall_s")]
+    if any(d is None or not 0 < d < 2e-9 for d in delays):
+        raise spice.SimulationError(f"flop delays {delays} out of range")
+    return max(delays)
+
+
+def logic_energy(pclk_cycles, rclk_cycles, toggles):
+    flops = FLOP_CYCLE_J * (COUNTER_FLOPS * pclk_cycles + READOUT_FLOPS * rclk_cycles)
+    return COMBINATIONAL_SHARE * (flops + FLOP_TOGGLE_J * toggles)
+
+
+def main():
+    header, netlist = spice.header_and_netlist()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    if not COSIM.exists():
+        raise spice.SimulationError(f"{COSIM} is missing; run make first")
+
+    itrim_ua, trimmed_ps, _ = ring.trim(header, netlist, work / "trim", target_ps=LSB * 1e12,
+                                        rel_tol=0.001)
+    itrim = itrim_ua * 1e-6
+    lsb = LSB
+    dclk = flop_delay(header, work / "flop")
+    print(f"itrim_ua = {itrim * 1e6:.4f}")
+    print(f"counter_flop_ps = {dclk * 1e12:.2f}")
+
+    def convert(args):
+        name, interval, chop, options = args
+        return run_conversion(header, netlist, itrim, dclk, interval, chop, work / name, **options)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        first, second = pool.map(convert, [("offset_a", 0.0, 0, {}), ("offset_b", 0.5 * lsb, 1, {})])
+        offset = start_offset(first, second, lsb)
+        jobs = []
+        for index in range(8):
+            code = FIRST_CODE + CODE_STEP * index
+            interval = offset + (code + 0.5) * lsb
+            jobs.append((f"interval_{index}", interval, index % 2, {"hold_stop": index == 3}))
+        jobs.append(("after_range", AFTER_RANGE, 0, {"expect_over": True, "power": True}))
+        conversions = list(pool.map(convert, jobs))
+
+    for name, conversion in zip([j[0] for j in jobs], conversions):
+        print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
+              f"valid {int(conversion.valid)} over {int(conversion.over)}")
+    after = conversions[-1]
+    analog_w = after.power
+    logic_w = logic_energy(16, 4, 16) / 16e-9
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
+    print(f"code_error_lsb = {worst_code_error(conversions, offset, lsb):.3f}")
+    print(f"nonmonotonic = {nonmonotonic(conversions)}")
+    print(f"power_analog_mw = {analog_w * 1e3:.4f}")
+    print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")
+    print(f"power_mw = {(analog_w + logic_w) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_counts_read_from_passing_log():
+    text = read("sweep_pass.log")
+    assert logic_bench.count_figure(text, "failures") == 0
+    assert logic_bench.count_figure(text, "conversions") == 10380
+
+
+def test_failure_count_is_not_taken_from_mismatch_lines():
+    assert logic_bench.count_figure(read("sweep_fail.log"), "failures") == 132
+
+
+def test_missing_count_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count_figure(read("sweep_truncated.log"), "failures")
+
+
+def test_garbled_count_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count_figure(read("reset_garbled.log"), "reset_unknowns")
+
+
+def test_repeated_count_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count_figure("failures = 0\nfailures = 3\n", "failures")
+
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda name: None)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.tool("iverilog")
