@@ -6,9 +6,18 @@ BLOCKS  := benches/blocks.toml
 CORNERS := tt,ss_cold,ff_hot
 export TMPDIR ?= /tmp
 
-.PHONY: all logic test typical blocks signoff clean
+.PHONY: all setup logic test typical blocks signoff clean
 
 all: logic
+
+# Debian and PyPI packages; ngspice, Verilator, Icarus, Yosys, signoff and the kit come with the machine
+setup:
+	if command -v apt-get >/dev/null; then apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ >/dev/null; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	@for tool in ngspice verilator iverilog yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT"; exit 1; }
 
 logic:
 	$(MAKE) -C logic

@@ -30,17 +30,20 @@ xwstrobe strobe VSS cparasitic c=12f
 * first sample at the comparators' strobe
 xs0buf sample0 strobe VDDA VSS sg13g2_buf_2
 
-* second p sample, T1 about 220 ps at tt
-xs1buf s1_a sample0 VDDA VSS sg13g2_buf_1
-xs1dly s1_b s1_a VDDA VSS sg13g2_dlygate4sd1_1
-xs1out sample1 s1_b VDDA VSS sg13g2_buf_1
+* Both later samples start from a replica of the prescaler clocked by sample0, so that
+* T1 and T2 follow d_p across corners.
+xs_pre VDDA VSS sample0 rst_n p_rep p_rep_b tdc_prescaler
+xs_preb p_rep_bl p_rep_b VDDD VSS sg13g2_buf_2
 
-* N sample through a replica of the counter clock path on VDDD
-* (clock buffer with its tree load, flop), plus one delay cell for d_p and margin
+* second p sample, T1 = d_p + one delay cell
+xs1dly sample1 p_rep VDDA VSS sg13g2_dlygate4sd1_1
+
+* N sample through a replica of the counter clock path on VDDD (clock buffer with its
+* tree load, flop), T2 = d_p + d_c + one buffer
 xtied oned VDDD VSS sg13g2_tiehi
-xs2ck s2_ck sample0 VDDD VSS sg13g2_buf_2
+xs2ck s2_ck p_rep VDDD VSS sg13g2_buf_2
 xws2ck s2_ck VSS cparasitic c=12f
 xs2ff s2_q s2_ck oned rst_n VDDD VSS sg13g2_dfrbpq_1
 xws2q s2_q VSS cparasitic c=3f
-xs2dly sample2 s2_q VDDD VSS sg13g2_dlygate4sd1_1
+xs2out sample2 s2_q VDDD VSS sg13g2_buf_2
 .ends tdc_edge_gate

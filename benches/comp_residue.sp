@@ -54,15 +54,17 @@ set num_threads=1
 
 * Each transient makes a new plot, so the search state is kept in shell
 * variables, which survive it, and not in vectors.
+* Illinois secant on outp minus outn at tdecide after the strobe. The output
+* saturates a few ps from the threshold, so the secant keeps a bracket.
 set tdecide = 350e-12
 set lower = -120e-12
 set upper = 40e-12
 foreach chopstate 0 1
   alterparam chopv = $chopstate
   if $chopstate = 1
-    let bound = ($root0) - 6e-12
+    let bound = ($root0) - 15e-12
     set lower = "$&bound"
-    let bound = ($root0) + 6e-12
+    let bound = ($root0) + 15e-12
     set upper = "$&bound"
   end
   set k = 0
@@ -80,6 +82,7 @@ foreach chopstate 0 1
     set s = "$&s"
     alterparam skew = $s
     reset
+    * 150e-12 is tedge
     let stop = 150e-12 + ($s) + 250e-12 + $tdecide
     tran 1p $&stop
     let f = 10

@@ -168,8 +168,8 @@ vrb rb 0 pwl(0 0 0.2n 0 0.25n {vddd})
 .option method=gear reltol=1e-4
 .control
 tran 1p 3.4n
-meas tran rise trig v(clk) val={vddd / 2} rise=2 targ v(q) val={vddd / 2} rise=1
-meas tran fall trig v(clk) val={vddd / 2} rise=3 targ v(q) val={vddd / 2} fall=1
+meas tran fall trig v(clk) val={vddd / 2} rise=2 targ v(q) val={vddd / 2} fall=1
+meas tran rise trig v(clk) val={vddd / 2} rise=3 targ v(q) val={vddd / 2} rise=2
 echo "rise_s = $&rise"
 echo "fall_s = $&fall"
 .endc

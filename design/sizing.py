@@ -16,7 +16,7 @@ from homingtimer import ring  # noqa: E402
 
 UNSTARVED_LIMIT_PS = 47.0
 MAIN_NMOS_UM = 2.0
-DIODE_NMOS_UM = 0.5
+DIODE_NMOS_UM = 3.0
 
 
 def read_table(path):
@@ -43,23 +43,22 @@ def main():
     w = MAIN_NMOS_UM
     sizes = {
         "main nmos": w, "main pmos": STAGE["wp"] * w,
-        "keeper nmos": STAGE["wnk"] * w, "keeper pmos": STAGE["wpk"] * w,
+        "keeper nmos": STAGE["keeper_n"], "keeper pmos": STAGE["keeper_p"],
         "enable nmos": STAGE["wne"] * w, "enable pmos": STAGE["wpe"] * w,
         "starve nmos": STAGE["wns"] * w, "starve pmos": STAGE["wps"] * w,
         "hold": STAGE["whold"], "buffer 1 nmos": STAGE["wb1n"], "buffer 1 pmos": STAGE["wb1p"],
         "buffer 2 nmos": STAGE["wb2n"], "buffer 2 pmos": STAGE["wb2p"],
     }
-    print("tdc_ring widths (um, l = 0.13 um)")
+    print("tdc_ring widths (um, l = 0.13 um), enable and starve devices shared by a stage")
     for name, value in sizes.items():
         print(f"  {name:14s} {value:5.2f}")
 
     ratio = sizes["starve nmos"] / DIODE_NMOS_UM
     print("tdc_bias")
-    print(f"  diode nmos {DIODE_NMOS_UM:.2f} um, diode pmos {DIODE_NMOS_UM * STAGE['wps'] / STAGE['wns']:.2f} um,"
-          f" mirror ratio {ratio:.0f}")
+    print(f"  vbn diode {DIODE_NMOS_UM:.2f} um, vbp diode {DIODE_NMOS_UM * STAGE['wps'] / STAGE['wns']:.2f} um,"
+          f" mirror ratio {ratio:.3g}")
     print(f"  typical ITRIM {ring.TYPICAL_ITRIM_UA:.0f} uA, {ratio * ring.TYPICAL_ITRIM_UA:.0f} uA a starve device,"
           f" bias supply {3 * ring.TYPICAL_ITRIM_UA * 1.2:.0f} uW at 1.2 V")
-
 
 if __name__ == "__main__":
     main()

@@ -11,7 +11,7 @@ from homingtimer import spice
 
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
-TYPICAL_ITRIM_UA = 30.0
+TYPICAL_ITRIM_UA = 16.0
 ITRIM_RANGE = (0.5, 2.0)
 EN_DELAY_NS = 0.2
 EN_RISE_PS = 62.5

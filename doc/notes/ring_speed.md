@@ -16,3 +16,39 @@ Every output has a starve device, an enable device and the main inverter in seri
 ## Fix
 
 Not fixed in this cut. The per-output stack is kept because it starts cleanly and holds its rest state with no current. Options still open are a lower LSB target per stage (interpolated phases), a faster stage without the cross-coupled keeper, or switched starve gates with a charge-neutral start. Each needs its own pass through the design review.
+
+# Second attempt: shared starve and enable devices, keepers on the rails
+
+## What changed
+
+Each stage now has one starve device and one enable device on each side, shared by its two outputs and twice as wide as a single output would need (XPS 24u, XPE 16u, XNE 16u, XNS 16u). Only one output of a stage pulls up or down at a time, so the shared device serves both. The cross-coupled keepers moved out of the stack onto VDDA and VSS at minimum width (0.15u), because inside a shared stack the poised stage 0 would join its held-high and held-low outputs through the common node while en is low. The holds are minimum width, the ring wire load is 2 fF for the compact stage, and the main PMOS dropped from 4u to 3u. The bias diodes are copies of the starve devices at 3/16 of their width, and the typical ITRIM is now 16 uA.
+
+The unstarved stage (design/stage_*.csv, design/sweep.py, schematic) went from 63 ps to about 40 ps at tt at a 2u main NMOS, and from 98 ps to about 64 ps at ss_cold.
+
+## Results
+
+Schematic, comparator and prescaler loads, `signoff sim build/dev/ring2.toml BENCH --corner CORNER`.
+
+| Corner | lsb_ps | itrim_ua | ITRIM ratio | first_edge_ps | period_error_pct | swing_v |
+|---|---|---|---|---|---|---|
+| tt | 62.56 | 28.6 | 1.79 | 348.8 | 0.98 | 1.21 |
+| ff_hot | 62.49 | 9.44 | 0.59 | 406.3 | 3.81 | 1.14 |
+| ss_cold | 99.75 | 32 (end of range) | 2.0 | 479.8 | 0.24 | 1.15 |
+
+The LSB row is met at tt and ff_hot. The ITRIM needed at ff_hot is a third of that at tt, so the typical value sits between them and tt needs 1.79 times typical.
+
+## What failed
+
+- ss_cold. The unstarved stage is still 64 ps, above the 47 ps budget and above the LSB itself, so no ITRIM reaches 62.5 ps. The kit inverter at fanout two is 49 ps there, so a stage with two series devices a side cannot meet the budget.
+- First edge. At rest the shared node between the enable and main PMOS of stage 0 is pulled to the held-low output a0, and the NMOS node to the held-high output b0. At each start this charge must be moved by the starve current, which puts the first edge at 349 ps at tt against the 200 ps row. At ff_hot, where the starve current is lowest, the third-cycle period is still 3.8% off.
+- Starving the pull-down only (PMOS starve device removed) gave 37.8 ps unstarved at tt and 59.5 ps at ss_cold, but the delay barely followed the current. The PMOS edge and the rail keepers carry each transition once the fast complement has switched, so the ring ran at 48 ps at ff_hot with half the typical ITRIM. It also started out of phase order, because b0 fell only halfway in the first cycle.
+- Enable devices next to each output, starve devices shared. The rest charge then sits on the right side, but every transition passes a threshold-degraded level through the enable device, and the stage slowed to about 250 ps at tt.
+- A minimum first buffer inverter (0.15u/0.3u) filtered the first half swing of b0 and added about 90 ps to the first edge, so it is back at 0.3u/0.45u.
+
+## Rest state
+
+With en held low for 5 ns the ring and buffer supply draws 0.003 uA at tt and 0.16 uA at ff_hot (ITRIM 16 uA, transient from 2 to 5 ns, schematic), so the shared devices keep the rest state free of current.
+
+## Fix
+
+Not fixed in this cut. The first edge needs the shared nodes of stage 0 at the rail they will switch to when en rises, with no rest current. This was not tried here.
