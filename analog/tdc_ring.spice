@@ -10,8 +10,8 @@
 * join its held-high and held-low outputs through the shared node while en is low.
 
 * sizes, every stage alike (design/sizing.py, design/stage_*.csv)
-* XPS 24u, XNS 16u: shared starve pair, mirror ratio 16/3 against the bias diodes, so the
-*   typical ITRIM sets about 150 uA a side
+* XPS 24u, XNS 16u: shared starve pair, 16/3 times ITRIM through the bias diodes, so the
+*   typical 15 uA sets 80 uA a side and the tt trim about 125 uA
 * XPE 16u, XNE 16u: shared enable pair, twice the 8u a single output would need, so the
 *   unstarved stack costs little against the main devices
 * XPM 3u, XNM 2u: main inverter, 2u NMOS gives 40 ps at tt and 64 ps at ss_cold unstarved

@@ -17,6 +17,7 @@ LSB = 62.5e-12
 COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
 TOP = ROOT / "analog" / "homingtimer.spice"
 WORKERS = 4
+MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the integration error
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
 T_START = 4e-9           # after POR_N and up to two RST_N pulses
@@ -108,7 +109,7 @@ xlo over 0 cparasitic c=5f
 .option method=gear reltol=1e-4
 .control
 save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p)
-tran 10p {end:.6e}
+tran 5p {end:.6e} 0 {MAX_STEP}
 """
 
 
@@ -194,7 +195,7 @@ def main():
         raise spice.SimulationError(f"{COSIM} is missing; run make first")
 
     itrim_ua, trimmed_ps, _ = ring.trim(header, netlist, work / "trim", target_ps=LSB * 1e12,
-                                        rel_tol=0.001)
+                                        rel_tol=0.001, max_step=MAX_STEP)
     itrim = itrim_ua * 1e-6
     lsb = LSB
     dclk = flop_delay(header, work / "flop")

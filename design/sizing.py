@@ -16,7 +16,8 @@ from homingtimer import ring  # noqa: E402
 
 UNSTARVED_LIMIT_PS = 47.0
 MAIN_NMOS_UM = 2.0
-DIODE_NMOS_UM = 3.0
+DIODE_NMOS_UM = 12.0
+DIODE_GAIN = 4          # ITRIM into the diodes, doc/notes/ring_settling.md
 
 
 def read_table(path):
@@ -53,12 +54,12 @@ def main():
     for name, value in sizes.items():
         print(f"  {name:14s} {value:5.2f}")
 
-    ratio = sizes["starve nmos"] / DIODE_NMOS_UM
+    ratio = DIODE_GAIN * sizes["starve nmos"] / DIODE_NMOS_UM
     print("tdc_bias")
     print(f"  vbn diode {DIODE_NMOS_UM:.2f} um, vbp diode {DIODE_NMOS_UM * STAGE['wps'] / STAGE['wns']:.2f} um,"
-          f" mirror ratio {ratio:.3g}")
+          f" ITRIM to starve ratio {ratio:.3g}")
     print(f"  typical ITRIM {ring.TYPICAL_ITRIM_UA:.0f} uA, {ratio * ring.TYPICAL_ITRIM_UA:.0f} uA a starve device,"
-          f" bias supply {3 * ring.TYPICAL_ITRIM_UA * 1.2:.0f} uW at 1.2 V")
+          f" bias supply {(1 + 2 * DIODE_GAIN) * ring.TYPICAL_ITRIM_UA * 1.2:.0f} uW at 1.2 V")
 
 if __name__ == "__main__":
     main()

@@ -88,3 +88,103 @@ Findings on the plan
      - minor
      - ``ring_start`` prints the stage swing; ``benches/prescaler.sp`` prints d_p.
      - ``ring_start``; ``make blocks``.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A routed capture-clock tree of 200 ps makes a register clock after p has toggled although
+       the stop was sampled outside p's zone, so the code is 8 LSB high. d_cosim has no delay
+       inside the logic, so no run shows it.
+     - serious
+     - Not built yet. The rule for the flow: each sample[] tree's insertion delay, less its data
+       path's, enters the zone equations, and is bounded at both corners; the routed values are
+       then applied in the RTL and tdc benches.
+     - *pending* (``capture_clock_tree``)
+   * - S2
+     - The T2 replica ran on VDDA while the counter runs on VDDD; with VDDA high and VDDD low the
+       second N sample falls inside the aperture and reads the old N (16 LSB low).
+     - serious
+     - The replica (clock buffer, flop and output buffer) is on VDDD through a new edge-gate
+       port. Running the tdc bench at opposite supply extremes is not built yet.
+     - *pending* (``crossings``)
+   * - S3
+     - A STOP 100 ps after START was ignored because en rises a flop delay after START, and a
+       later echo was converted.
+     - serious
+     - STOP reaches the strobe flop through a copy of the START-to-en path (transparent latch,
+       OR gate, delay cell), so a STOP at START is converted. The conversion edge moves by about
+       100 ps before START at tt, which the start offset includes.
+     - ``tdc`` transients ``offset_a`` (STOP at START) and ``offset_b`` (31 ps later) must
+       convert; ``benches/edge_gate.sp`` (``make blocks``).
+   * - S4
+     - The count advances at f = 7 to 0, and the alignment of 3 made the last three codes read as
+       OVER, so the range was 253 codes.
+     - serious
+     - Already handled: the alignment is subtracted from the 9-bit value with the overflow bit,
+       OVER is set at 256 and above, and range_end follows one N count after the carry.
+     - ``logic`` sweep (every bin 0 to 262, stops at 15.9, 16.0 and 16.3 ns).
+   * - S5
+     - Eight evenly spread intervals fell within 3.5 LSB of one another in the 16-LSB sampling
+       pattern, so a misplaced T2 passed every corner.
+     - serious
+     - The intervals are codes 16 + 29 k (k = 0 to 7), starting at N position 0. They reach all
+       eight fine codes, N positions 0, 1, 4, 7, 10, 11, 13 and 14, and both sides of the N zone
+       edge at 12.
+     - ``tdc``.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - A T1 made of standard-cell delays moves by a factor of 2.5 from ff_hot to ss_cold, while p's
+       zone in a trimmed ring stays 62.5 ps a bin. With a 65 ps aperture the window is
+       d_p + 127.5 to d_p + 247.5 ps.
+     - serious
+     - T1 and T2 now start from a replica of the prescaler clocked by sample0, so both follow d_p.
+       T1 is then d_p plus one delay cell (98 to 244 ps), inside the simulated window at every
+       corner but 30 ps short of the aperture margin at ff_hot. A delay line biased from vbn and
+       vbp, which follows the trimmed bin, is the planned fix.
+     - ``benches/edge_gate.sp``; ``tdc``.
+   * - B2
+     - The prescaler's d_p is 140 ps at tt and 226 ps at ss_cold against its 100 ps budget, so at
+       ss_cold p changes inside bin 3, where the first sample is used.
+     - serious
+     - Open. The slow edge is p falling (doc/notes/prescaler_dp.md).
+     - ``benches/prescaler.sp``; ``tdc`` at ss_cold (*pending*).
+   * - B3
+     - The ring's period drifted for 5 ns after enable (0.89 LSB of lead) and a 10 ps integration
+       step slowed it by 0.4 %, so the first tt run met tdc_codes_typ at exactly 1 LSB.
+     - serious
+     - Bias diodes at 3/4 of the starve current, and one integration step for the trim and the
+       conversions (doc/notes/ring_settling.md).
+     - ``tdc`` at tt.
+   * - B4
+     - The ring's first edge after en is 349 ps at tt because the shared node of the poised stage
+       sits at the rail of its held output and the starved current must first move that charge.
+     - serious
+     - Open after three stacks (doc/notes/ring_speed.md).
+     - ``ring_start`` (*pending*).
+   * - B5
+     - done on sample2 alone stopped the ring before sample1 when D is below about 125 ps.
+     - serious
+     - done waits for both later samples (doc/notes/done_before_sample1.md).
+     - ``logic`` sweep.

@@ -11,7 +11,7 @@ from homingtimer import spice
 
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
-TYPICAL_ITRIM_UA = 16.0
+TYPICAL_ITRIM_UA = 15.0
 ITRIM_RANGE = (0.5, 2.0)
 EN_DELAY_NS = 0.2
 EN_RISE_PS = 62.5
@@ -127,7 +127,8 @@ def load_lines(netlist):
     return lines
 
 
-def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="waves.txt"):
+def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="waves.txt",
+              max_step="2p"):
     """Deck of tdc_bias and tdc_ring with their loads, enabled at EN_DELAY_NS, at itrim_ua."""
     if not itrim_ua > 0:
         raise MeasurementError(f"ITRIM must be positive, got {itrim_ua}")
@@ -158,7 +159,7 @@ def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="wav
         "",
         ".control",
         "save " + " ".join(vectors),
-        f"tran 1p {stop_ns:.6g}n 0 2p",
+        f"tran 1p {stop_ns:.6g}n 0 {max_step}",
         f"wrdata {waves} " + " ".join(vectors),
         ".endc",
         ".end",
@@ -166,8 +167,8 @@ def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="wav
     return "\n".join(lines) + "\n", ["en"] + PHASES + list(probes)
 
 
-def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring"):
-    deck, names = ring_deck(header, netlist, itrim_ua, stop_ns, waves=f"{name}.txt")
+def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring", max_step="2p"):
+    deck, names = ring_deck(header, netlist, itrim_ua, stop_ns, waves=f"{name}.txt", max_step=max_step)
     spice.run(deck, folder, name=name)
     return read_waves(Path(folder) / f"{name}.txt", names)
 
@@ -227,13 +228,14 @@ def search(function, low, high, start, target, rel_tol, steps):
     return math.exp(best[0]), best[2]
 
 
-def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, typical_ua=TYPICAL_ITRIM_UA):
+def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, typical_ua=TYPICAL_ITRIM_UA,
+         max_step="2p"):
     """ITRIM in uA for a target LSB, and the LSB reached, from at most steps transients."""
     folder = Path(folder)
     runs = []
 
     def lsb(itrim_ua):
-        waves = simulate(header, netlist, folder, itrim_ua, name=f"trim{len(runs)}")
+        waves = simulate(header, netlist, folder, itrim_ua, name=f"trim{len(runs)}", max_step=max_step)
         runs.append((itrim_ua, waves))
         return lsb_from_waves(waves)
 

@@ -52,3 +52,34 @@ With en held low for 5 ns the ring and buffer supply draws 0.003 uA at tt and 0.
 ## Fix
 
 Not fixed in this cut. The first edge needs the shared nodes of stage 0 at the rail they will switch to when en rises, with no rest current. This was not tried here.
+
+# Third attempt: removing the stored charge of stage 0
+
+## What was tried
+
+The ring of the second attempt was kept as the reference and each change below was simulated at a fixed ITRIM, with `ring.ring_deck` (5 ns transient, bias, eight comparators and the prescaler as loads, schematic). The figures are from these fixed-current runs, not from a trim, so the LSB column shows which way a change moves the trim.
+
+| Ring | Corner | ITRIM (uA) | LSB (ps) | First edge (ps) | Third-cycle error (%) |
+|---|---|---|---|---|---|
+| second attempt, unchanged | tt | 28.6 | 62.58 | 348.9 | 0.98 |
+| enable next to each output, shared starve devices | tt | 28.6 | about 190 | 240 | no settled period in 5 ns |
+| the same, enable gates tied on and starve gates at the rails | tt | 28.6 | 81.5 | 509 (phase order wrong) | |
+| per-output enable between starve and main devices | tt | 28.6 | 75.56 | 303.9 | 0.86 |
+| per-output enable between starve and main, unstarved | tt | 28.6 | 45.76 | 177.3 | 0.02 |
+| phase buffers doubled (0.6u/0.9u, 2u/3u) | tt | 28.6 | 68.53 | 339.8 | 1.03 |
+| 4u x 4u MIM capacitor on every shared starve node | tt | 28.6 | 62.03 | 315.6 | 1.14 |
+| the same | ff_hot | 9.44 | 64.33 | 344.3 | 4.19 |
+| 6u x 6u MIM capacitor on every shared starve node | tt | 26 | 60.76 | 287.2 | 1.75 |
+| 8u x 8u MIM capacitor on every shared starve node | tt | 28.6 | 57.32 | 238.3 | 1.72 |
+| the same | ff_hot | 8 | 63.97 | 188.8 | 5.58 |
+
+## What failed
+
+- Enable next to each output (NMOS in the pull-down, PMOS in the pull-up, as in a NAND gate). The stage becomes a cascode. While an output is high, its NMOS enable charges the node below it to about 0.8 V, a threshold under the output, and while it is low the PMOS enable lets the node above it fall only to about 0.45 V. At every edge the enable device therefore starts with no overdrive, and the main device must first move that node. Unstarved, the stage is 81.5 ps against 45.8 ps for the same devices with the enable on the rail side, and starved at 28.6 uA the ring slows to about 190 ps a stage. This is the degraded level that the second attempt met as well. It is a property of the device order, not of the device type.
+- Per-output enable between the starve and main devices. Same start problem as the shared enable, because the node between the enable and the poised main PMOS is still pulled to the held-low output while en is low.
+- A MIM capacitor on each shared starve node (between the starve and enable devices, held at the rail while en is low) shares its charge with the stage 0 node as soon as en rises. The first edge falls to 238 ps at tt and 189 ps at ff_hot with the 8u x 8u capacitor. The capacitor starts at the rail, though, while the settled node sits 0.1 to 0.3 V inside it, and the starve current takes several periods to pull it down. The first cycles run fast, so the third-cycle error rises to 4.2 % (4u x 4u) and 5.6 % (8u x 8u) at ff_hot, where the starve current is lowest.
+- Larger phase buffers load the ring and gain only 9 ps. In steady state at tt the buffer needs 110 to 140 ps from the ring output to ph4, because the starved ring edges take about 100 ps from 10 % to 90 %. The first edge is this buffer delay plus the start of stage 0, so a 200 ps first edge needs stage 0 to cross half supply within about 70 ps of en.
+
+## Fix
+
+Not fixed. `analog/tdc_ring.spice` stays at the second attempt, which is still the best balance of LSB, first edge and settling. The capacitor result shows that the first edge can be met once the stage 0 node is charged at the start, so what is left is to charge it without leaving extra charge on the shared nodes, for example a capacitor only as large as the stage 0 node, or a faster first buffer stage driven by a sharper ring edge.
