@@ -128,6 +128,10 @@ foreach chopstate 0 1
         if abs(($b) - ($a)) < 0.05e-12
           set done = 1
         end
+        * an exact zero leaves the bracket open on one side
+        if abs($f) < 1e-6
+          set done = 1
+        end
       end
     end
     let next = $k + 1

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from homingtimer import ring, spice  # noqa: E402
-from homingtimer.tdc import (Conversion, code_from_bits, nonmonotonic, start_offset,  # noqa: E402
-                             worst_code_error)
+from homingtimer.tdc import (MISSING, Conversion, code_from_bits, nonmonotonic,  # noqa: E402
+                             start_offset, worst_code_error)
 
 LSB = 62.5e-12
 COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
@@ -208,24 +208,39 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         first, second = pool.map(convert, [("offset_a", 0.0, 0, {}), ("offset_b", 0.5 * lsb, 1, {})])
-        offset = start_offset(first, second, lsb)
+        try:
+            offset = start_offset(first, second, lsb)
+            offset_error = None
+        except ValueError as error:
+            # the intervals still run, from the first conversion alone, and every code error
+            # then counts full scale
+            offset_error = str(error)
+            offset = first.interval - (first.code + 0.5) * lsb
         jobs = []
         for index in range(8):
             code = FIRST_CODE + CODE_STEP * index
             interval = offset + (code + 0.5) * lsb
             jobs.append((f"interval_{index}", interval, index % 2, {"hold_stop": index == 3}))
         jobs.append(("after_range", AFTER_RANGE, 0, {"expect_over": True, "power": True}))
+        # longest transients first, so the four workers finish together
+        jobs.sort(key=lambda job: -job[1])
         conversions = list(pool.map(convert, jobs))
 
     for name, conversion in zip([j[0] for j in jobs], conversions):
         print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
               f"valid {int(conversion.valid)} over {int(conversion.over)}")
-    after = conversions[-1]
+    after = conversions[[job[0] for job in jobs].index("after_range")]
     analog_w = after.power
     logic_w = logic_energy(16, 4, 16) / 16e-9
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
-    print(f"code_error_lsb = {worst_code_error(conversions, offset, lsb):.3f}")
+    for name, conversion in (("offset_a", first), ("offset_b", second)):
+        print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
+              f"valid {int(conversion.valid)} over {int(conversion.over)}")
+    if offset_error:
+        print(f"# offset not measured: {offset_error}")
+    error = MISSING if offset_error else worst_code_error(conversions, offset, lsb)
+    print(f"code_error_lsb = {error:.3f}")
     print(f"nonmonotonic = {nonmonotonic(conversions)}")
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")
     print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")

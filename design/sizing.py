@@ -49,6 +49,7 @@ def main():
         "starve nmos": STAGE["wns"] * w, "starve pmos": STAGE["wps"] * w,
         "hold": STAGE["whold"], "buffer 1 nmos": STAGE["wb1n"], "buffer 1 pmos": STAGE["wb1p"],
         "buffer 2 nmos": STAGE["wb2n"], "buffer 2 pmos": STAGE["wb2p"],
+        "boost nmos": STAGE["boost_n"], "boost pmos": STAGE["boost_p"],
     }
     print("tdc_ring widths (um, l = 0.13 um), enable and starve devices shared by a stage")
     for name, value in sizes.items():

@@ -4,7 +4,7 @@
 
 The stage-delay table must show an unstarved stage of 47 ps or less at ss_cold (ss, 1.08 V, -20 C) with real loads, so that the starving has authority over a 62.5 ps LSB. No sizing of the per-output starved stage reaches it. `design/stage_ss_cold.csv` (design/sweep.py, schematic) gives 127 ps at a 1 um main NMOS, 98 ps at 2 um and 89 ps at 3 um, and `design/stage_tt.csv` gives about 80 ps at 1 um at tt. The kit inverter sg13g2_inv_1 at fanout two is itself 49 ps at ss_cold (`design/inv_fo2.csv`), so the limit cannot be met by any stage that adds a series device and a keeper to an inverter.
 
-With the committed sizes `benches/lsb_trim.py` reaches 72.8 ps at tt at twice the typical ITRIM (run `signoff sim build/dev/ring.toml lsb_trim --corner tt`, schematic), so the row fails at tt as well as at ss_cold.
+With the committed sizes `benches/lsb_trim.py` reaches 72.8 ps at tt at twice the typical ITRIM (run `signoff sim signoff/homingtimer.toml lsb_trim --corner tt` on that version of the ring, schematic), so the row fails at tt as well as at ss_cold.
 
 ## Cause
 
@@ -27,7 +27,7 @@ The unstarved stage (design/stage_*.csv, design/sweep.py, schematic) went from 6
 
 ## Results
 
-Schematic, comparator and prescaler loads, `signoff sim build/dev/ring2.toml BENCH --corner CORNER`.
+Schematic, comparator and prescaler loads, `signoff sim signoff/homingtimer.toml BENCH --corner CORNER` on that version of the ring.
 
 | Corner | lsb_ps | itrim_ua | ITRIM ratio | first_edge_ps | period_error_pct | swing_v |
 |---|---|---|---|---|---|---|
@@ -83,3 +83,37 @@ The ring of the second attempt was kept as the reference and each change below w
 ## Fix
 
 Not fixed. `analog/tdc_ring.spice` stays at the second attempt, which is still the best balance of LSB, first edge and settling. The capacitor result shows that the first edge can be met once the stage 0 node is charged at the start, so what is left is to charge it without leaving extra charge on the shared nodes, for example a capacitor only as large as the stage 0 node, or a faster first buffer stage driven by a sharper ring edge.
+
+# Fourth attempt: start boost in stage 0
+
+## What changed
+
+Every stage now has a series NMOS pair from its shared pull-down node n to VSS (8u each) and a series PMOS pair from its shared pull-up node p to VDDA (16u each). In stage 0 one device of each pair is gated by en or en_b and the other by a delayed copy of en from four small inverters (e3, e4), so after en rises n0 is pulled to VSS for about 160 ps and p0 to VDDA for about 240 ps (tt). Both end at least 80 ps before stage 0 switches back at every corner. The stored charge of the held outputs is gone at once and stage 0 switches at its unstarved speed. Stages 1 to 3 carry the same pairs with their gates at the rails, so every shared node sees the same load. At rest one device of each pair is off, so the boost draws no current.
+
+The phase buffers doubled to 0.6u/0.9u and 2u/3u. With stage 0 fast, the buffer was most of the first edge, and the larger pair took the first edge from 215 ps to 202 ps at tt. The ring runs slower at a given current, so the trim moved up at tt and ff_hot.
+
+A pair of gate capacitors (3u/0.3u) couples en_b onto vbn and en onto vbp, against the kick that the enable devices give the bias lines.
+
+## What failed
+
+With the boost alone the first edge was 137 ps at ff_hot, but the third-cycle error rose from 1.92 % to 2.32 % (trimmed ITRIM 10.1 uA, `signoff sim signoff/homingtimer.toml ring_start --corner ff_hot` on that version of the ring, schematic). The enable edges pull vbn up by about 12 mV and vbp down by about 14 mV, and the lines recover within a few ns. Before, stage 0 waited about 200 ps for its stored charge, and the lines recovered partly during that wait. With the boost the ring starts while the kick is at its peak, so the first cycles run fast for longer. Probing vbn at ff_hot (a scratch deck, not kept) showed it still 10 mV above its settled value 0.5 ns after en.
+
+The compensation capacitors give the lines an opposite charge on the same edges. At ff_hot and 10.1 uA (fixed-current runs, schematic, scratch decks not kept), 2u/0.3u left a 1.17 % third-cycle error and 4u/0.3u overshot, with the first cycle 5.7 % slow. We kept 3u/0.3u.
+
+## Results
+
+Schematic, comparator and prescaler loads, `signoff sim signoff/homingtimer.toml BENCH --corner CORNER` on that version of the ring.
+
+| Corner | lsb_ps | itrim_ua | ITRIM ratio | first_edge_ps | period_error_pct | swing_v |
+|---|---|---|---|---|---|---|
+| tt | 62.60 | 25.3 | 1.69 | 184.9 | 0.058 | 1.20 |
+| ff_hot | 62.42 | 10.1 | 0.68 | 137.9 | 0.59 | 1.13 |
+| ss_cold | 95.69 | 30 (end of range) | 2.0 | 277.4 | 0.012 | 1.15 |
+
+The first-edge and settling rows are met at tt and ff_hot, and the LSB row is met at tt and ff_hot. At ss_cold the first edge is still 277 ps, because the boost, stage 0 and the buffers all run at their unstarved speed and the unstarved stage is 64 ps there. The phases still rise in the order ph4, ph5, ph6, ph7, ph0, ph1, ph2, ph3 at all three corners.
+
+With en held low for 5 ns the ring supply draws 0.005 uA at tt (ITRIM 25.3 uA) and 0.32 uA at ff_hot (ITRIM 10.1 uA), transient from 2 to 5 ns, schematic (a scratch deck, not kept).
+
+## Still open
+
+The first edge at ss_cold, and the 120 ps target at tt. The delay chain and the boost run at the unstarved speed, so they do not track the trim.
