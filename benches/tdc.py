@@ -106,7 +106,9 @@ xl6 code6 0 cparasitic c=5f
 xl7 code7 0 cparasitic c=5f
 xlv valid 0 cparasitic c=5f
 xlo over 0 cparasitic c=5f
-.option method=gear reltol=1e-4
+* The operating point failed at ss_cold on the dynamic prescaler and ring nodes; 100 Gohm to
+* ground from every node (12 pA at 1.2 V) lets it converge.
+.option method=gear reltol=1e-4 rshunt=1e11
 .control
 save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p)
 tran 5p {end:.6e} 0 {MAX_STEP}

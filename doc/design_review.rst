@@ -122,8 +122,9 @@ Findings of the second review
        later echo was converted.
      - serious
      - STOP reaches the strobe flop through a copy of the START-to-en path (transparent latch,
-       OR gate, delay cell), so a STOP at START is converted. The conversion edge moves by about
-       100 ps before START at tt, which the start offset includes.
+       OR gate, delay cell), so a STOP at START is converted. A STOP 50 ps or more before START
+       is still ignored at tt (edge_gate deck with ``--at tstop``). The delay enters the start
+       offset.
      - ``tdc`` transients ``offset_a`` (STOP at START) and ``offset_b`` (31 ps later) must
        convert; ``benches/edge_gate.sp`` (``make blocks``).
    * - S4
@@ -178,11 +179,21 @@ Findings while building
        conversions (doc/notes/ring_settling.md).
      - ``tdc`` at tt.
    * - B4
-     - The ring's first edge after en is 349 ps at tt because the shared node of the poised stage
+     - The ring's first edge after en was 349 ps at tt because the shared node of the poised stage
        sits at the rail of its held output and the starved current must first move that charge.
      - serious
-     - Open after three stacks (doc/notes/ring_speed.md).
-     - ``ring_start`` (*pending*).
+     - A one-shot boost discharges stage 0's shared nodes for about 160 ps after en, and gate
+       capacitors on vbn and vbp cancel the enable edges' kick (doc/notes/ring_speed.md). The
+       first edge is met at tt and ff_hot and still misses at ss_cold.
+     - ``ring_start`` (ss_cold *pending*).
+   * - B6
+     - The STOP delay of S3 and the fast ring start put code 12 at a STOP coincident with START
+       at tt (offset -797 ps), so intervals above 15.2 ns read OVER although the code span is
+       256 LSB.
+     - minor
+     - Open. A larger ALIGN in the logic (range_end already leaves 16 codes past the carry) or a
+       shorter STOP path would return the span to START.
+     - ``tdc`` prints ``offset_ps``.
    * - B5
      - done on sample2 alone stopped the ring before sample1 when D is below about 125 ps.
      - serious
