@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from homingtimer.spice import print_cpu_seconds  # noqa: E402
+
 LOGIC = ROOT / "logic" / "homingtimer_logic.sv"
 BENCHES = {
     "sweep": ROOT / "logic" / "tb" / "homingtimer_logic_tb.sv",
@@ -71,6 +75,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print_cpu_seconds()
     return 0
 
 

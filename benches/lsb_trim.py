@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from homingtimer import ring  # noqa: E402
+from homingtimer import ring, spice  # noqa: E402
 
 
 def main():
@@ -15,6 +15,7 @@ def main():
     print(f"lsb_ps = {lsb_ps:.4f}")
     print(f"itrim_ua = {itrim_ua:.4f}")
     print(f"itrim_ratio = {itrim_ua / ring.TYPICAL_ITRIM_UA:.4f}")
+    spice.print_cpu_seconds()
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from homingtimer import ring  # noqa: E402
+from homingtimer import ring, spice  # noqa: E402
 
 
 def main():
@@ -36,6 +36,7 @@ def main():
     print(f"swing_v = {swing:.4f}")
     print(f"itrim_ua = {itrim_ua:.4f}")
     print(f"lsb_ps = {lsb_ps:.4f}")
+    spice.print_cpu_seconds()
 
 
 if __name__ == "__main__":

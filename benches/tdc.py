@@ -21,7 +21,7 @@ MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the 
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
 T_START = 4e-9           # after POR_N and up to two RST_N pulses
-READOUT = 18.5e-9        # stop to CODE: samples, synchroniser, one more RCLK cycle, 4 ns period
+READOUT = 21e-9          # stop to CODE: samples, synchroniser, one more RCLK cycle (4 ns), margin
 FIRST_CODE = 16          # N position 0
 CODE_STEP = 29           # reaches all eight fine codes and both sides of each zone
 AFTER_RANGE = 16.5e-9
@@ -247,6 +247,7 @@ def main():
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")
     print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")
     print(f"power_mw = {(analog_w + logic_w) * 1e3:.4f}")
+    spice.print_cpu_seconds()
     return 0
 
 

@@ -78,3 +78,14 @@ def run(deck_text, folder, name="run", timeout=1800, allow=()):
         if FATAL.search(line) and not any(word in line for word in allow):
             raise SimulationError(f"{deck}: {line.strip()}")
     return parse_figures(text)
+
+
+def print_cpu_seconds():
+    """Print this bench's CPU time, its simulator runs included, as a comment line."""
+    import resource
+
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    print(f"# cpu seconds: {total:.1f}")

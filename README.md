@@ -20,7 +20,32 @@ puts out a binary code on the readout clock. The range is 256 codes, 16 ns or ab
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/homingtimer.toml` on commit fa1b86e, with
+every block simulated from its schematic (no layout is drawn yet) and the logic in d_cosim. The
+tdc row at ss_cold comes from `signoff sim signoff/homingtimer.toml tdc --corner ss_cold` after
+the readout margin was lengthened. Rows marked open stand in `signoff/pending`.
+
+| Row | Limit | Value | Worst corner | View | Status |
+|---|---|---|---|---|---|
+| tdc_codes_typ | at most 1 LSB | 0 LSB | tt | schematic | met |
+| tdc_codes | at most 1 LSB | 256 LSB (a stop after the range codes instead of OVER) | ss_cold (tt 0, ff_hot 1) | schematic | open at ss_cold |
+| tdc_monotonic | 0 | 0 | every corner | schematic | met |
+| power | at most 3 mW | 2.20 mW (0.47 mW of it a logic estimate) | tt | schematic and Liberty estimate | met |
+| lsb_trim | 61.25 to 63.75 ps | 95.67 ps | ss_cold (tt 62.60, ff_hot 62.43) | schematic, extracted ring required | open at ss_cold |
+| ring_first_edge | at most 200 ps | 277.4 ps | ss_cold (tt 185.0, ff_hot 138.0) | schematic, extracted ring required | open at ss_cold |
+| ring_settling | at most 2 % | 0.59 % | ff_hot | schematic, extracted ring required | met |
+| comp_residue | sigma at most 5 ps | 2.13 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
+| dnl, inl, model_lsb | 0.4 LSB, 1 LSB, 3 % | not built | | model | open |
+| jitter, dnl_stretch (stretch) | 0.15 LSB, 0.25 LSB | not built | | model | printed only |
+| logic_bench | 0 failures | 0 of 10,380 conversions | | RTL | met |
+| logic_reset | 0 unknowns | 0 | | RTL | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow | open |
+
+The ring reaches a 62.5 ps LSB with ITRIM at 25.6 uA at tt (1.7 times the 15 uA typical) and
+10.1 uA at ff_hot (0.68 times). At ss_cold (ss, 1.08 V, -20 C) even the unstarved stage is 64 ps,
+so the LSB cannot be trimmed there and every ss_cold conversion codes too low. The start offset is
+-797 ps at tt and -703 ps at ff_hot, so a STOP at START codes 12 and 11, and intervals above about
+15.2 ns read OVER (doc/design_review.rst, B6).
 
 ## Signal interface
 
@@ -65,11 +90,33 @@ where a row asks for it) and holds each figure to the specification. Its last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in `signoff/pending`,
 which CI prints and which lists each unmet row with its figure, and every part not built yet.
 
-VIEWS_TABLE
+| Block | Schematic | Layout | Extraction | DRC | LVS |
+|---|---|---|---|---|---|
+| tdc_bias | analog/tdc_bias.spice | not drawn | none | none | none |
+| tdc_ring | analog/tdc_ring.spice | not drawn (planned) | none | none | none |
+| tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
+| tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |
+| tdc_prescaler | analog/tdc_prescaler.spice | not drawn | none | none | none |
+| homingtimer_logic | logic/homingtimer_logic.sv | flow not run | none | none | none |
 
 ## Benches
 
-BENCH_TABLE
+Each bench prints `name = number` lines. The tdc, lsb_trim, ring_start and logic benches are
+Python commands that simulate through the netlists signoff hands them; comp_residue is a plain
+deck. `make blocks` runs two more decks outside CI: `benches/edge_gate.sp` (enable and strobe
+delays, T1 and T2) and `benches/prescaler.sp` (d_p and division).
+
+| Bench | What it does | Rows |
+|---|---|---|
+| tdc | trims ITRIM to 0.1 % on the ring alone, measures the counter flop's clock-to-output delay, measures the start offset from two conversions (STOP at START and 31 ps later), then converts codes 16 + 29 k (k = 0 to 7) in alternating chop states and one stop at 16.5 ns, each its own transient with a STOP before START and a second STOP after the first, on four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
+| lsb_trim | searches ITRIM within 0.5 to 2 times typical for a 62.5 ps LSB on the ring loaded by its comparators and prescaler | lsb_trim |
+| ring_start | enables the ring at its trimmed current and measures the first edge, the third-cycle period error and the stage swing | ring_first_edge, ring_settling |
+| comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
+| logic | the self-checking RTL sweep and the reset test in Icarus | logic_bench, logic_reset |
+
+CPU time of each bench in the CI run (`python3 benches/cpu_times.py` after `signoff run`):
+
+CPU_TABLE
 
 ## Layout of the repository
 
