@@ -6,7 +6,7 @@ BLOCKS  := benches/blocks.toml
 CORNERS := tt,ss_cold,ff_hot
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic test typical blocks signoff clean
+.PHONY: all setup logic test typical blocks signoff plots clean
 
 all: logic
 
@@ -36,6 +36,11 @@ blocks:
 
 signoff: logic
 	signoff run $(CONFIG)
+
+# README figures from the last signoff run
+plots:
+	$(PYTHON) doc/plot_transfer.py $(foreach c,tt ff_hot ss_cold,build/signoff/homingtimer/spec/tdc/$(c)/command.log)
+	$(PYTHON) benches/cpu_times.py build/signoff/homingtimer/spec
 
 clean:
 	rm -rf build

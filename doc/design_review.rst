@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and again while the first cut was put
-together. Each row gives the failing case, how serious it is, what was done about it and the test
-or run that covers it. A covering run marked *pending* is not built yet and stands in
+The findings below come from a review of the plan before any circuit was built, from a second
+reading of the plan, and from building the first cut. Each row gives the failing case, how serious
+it is, what was done about it and the test or run that covers it. A covering run marked *pending* is not built yet and stands in
 ``signoff/pending``.
 
 Findings on the plan
@@ -172,7 +172,7 @@ Findings while building
      - Open. The slow edge is p falling (doc/notes/prescaler_dp.md).
      - ``benches/prescaler.sp``; ``tdc`` at ss_cold (*pending*).
    * - B3
-     - The ring's period drifted for 5 ns after enable (0.89 LSB of lead) and a 10 ps integration
+     - The ring's period drifted for 5 ns after enable (0.89 LSB ahead) and a 10 ps integration
        step slowed it by 0.4 %, so the first tt run met tdc_codes_typ at exactly 1 LSB.
      - serious
      - Bias diodes at 3/4 of the starve current, and one integration step for the trim and the

@@ -53,3 +53,20 @@ def test_tdc_table(tmp_path, capsys):
     assert "| after_range | 16.5000 | 255 | 0 | 1 |" in out
     log.write_text("code_error_lsb = 0\n")
     assert tdc_table.main(log) == 1
+
+
+def test_transfer_plot_reader(tmp_path):
+    spec = importlib.util.spec_from_file_location("plot_transfer", BENCHES.parent / "doc" / "plot_transfer.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    log = tmp_path / "command.log"
+    log.write_text("# interval_1: interval 2.0469 ns code 45 valid 1 over 0\n"
+                   "# interval_0: interval 0.2344 ns code 16 valid 1 over 0\n"
+                   "# after_range: interval 16.5000 ns code 255 valid 0 over 1\n"
+                   "offset_ps = -796.88\n")
+    rows, offset = plot.read(log)
+    assert rows == [(0.2344, 16), (2.0469, 45)]
+    assert offset == pytest.approx(-0.79688)
+    log.write_text("# interval_0: interval 0.2344 ns code 16 valid 1 over 0\n")
+    with pytest.raises(ValueError):
+        plot.read(log)

@@ -20,10 +20,10 @@ puts out a binary code on the readout clock. The range is 256 codes, 16 ns or ab
 
 ## Results
 
-The figures below come from `signoff run signoff/homingtimer.toml` on commit fa1b86e, with
-every block simulated from its schematic (no layout is drawn yet) and the logic in d_cosim. The
-tdc row at ss_cold comes from `signoff sim signoff/homingtimer.toml tdc --corner ss_cold` after
-the readout margin was lengthened. Rows marked open stand in `signoff/pending`.
+The figures below come from the CI run (`.ci/run` on a fresh clone of commit 278ac6e, which ends
+in `signoff run signoff/homingtimer.toml`), with every block simulated from its schematic (no
+layout is drawn yet) and the logic in d_cosim. Its verdict was SIGNOFF OPEN: every failing item
+stands in `signoff/pending`.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
@@ -41,11 +41,32 @@ the readout margin was lengthened. Rows marked open stand in `signoff/pending`.
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow | open |
 
+![CODE against interval at the three corners](doc/tdc_transfer.png)
+
+The plot is drawn by `make plots` (doc/plot_transfer.py) from the tdc bench's logs of that run.
 The ring reaches a 62.5 ps LSB with ITRIM at 25.6 uA at tt (1.7 times the 15 uA typical) and
 10.1 uA at ff_hot (0.68 times). At ss_cold (ss, 1.08 V, -20 C) even the unstarved stage is 64 ps,
 so the LSB cannot be trimmed there and every ss_cold conversion codes too low. The start offset is
 -797 ps at tt and -703 ps at ff_hot, so a STOP at START codes 12 and 11, and intervals above about
 15.2 ns read OVER (doc/design_review.rst, B6).
+
+## Key parameters
+
+Schematic, from the same CI run; min and max are over tt, ss_cold and ff_hot.
+
+| Parameter | Min | Typ (tt) | Max | Unit |
+|---|---|---|---|---|
+| LSB after trim | 62.43 (ff_hot) | 62.60 | 95.67 (ss_cold, trim out of range) | ps |
+| ITRIM for a 62.5 ps LSB | 10.1 (ff_hot) | 25.6 | above 30 (ss_cold) | uA |
+| ITRIM range (0.5 to 2 times typical) | 7.5 | 15 | 30 | uA |
+| Start offset (interval at the lower edge of code 0) | -828 (ss_cold) | -797 | -703 (ff_hot) | ps |
+| First ring edge after en | 138 (ff_hot) | 185 | 277 (ss_cold) | ps |
+| Power, full-range conversion, logic estimate included | 1.50 (ss_cold) | 2.20 | 2.43 (ff_hot) | mW |
+| Comparator residue sigma, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
+| Prescaler d_p (`make blocks`) | 82 (ff_hot) | 118 | 208 (ss_cold) | ps |
+
+CODE, VALID and OVER are loaded on the third RCLK rising edge after the last sample has passed a
+two-register synchroniser, so at most four RCLK periods after the stop plus about 2 ns.
 
 ## Signal interface
 
@@ -114,9 +135,20 @@ delays, T1 and T2) and `benches/prescaler.sp` (d_p and division).
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
 | logic | the self-checking RTL sweep and the reset test in Icarus | logic_bench, logic_reset |
 
-CPU time of each bench in the CI run (`python3 benches/cpu_times.py` after `signoff run`):
+Time of each bench in the same CI run (`make plots` prints it). The command benches report their
+CPU time, simulator runs included. For the comp_residue deck the figure is the summed elapsed time
+of its single-threaded ngspice runs, which sharing eight cores with the other benches inflates.
 
-CPU_TABLE
+| Bench | Runs | Time (min) |
+|---|---|---|
+| tdc | 3 corners | 94.4 CPU |
+| comp_residue | 90 (30 seeds a corner) | 91.9 elapsed |
+| lsb_trim | 3 corners | 5.4 CPU |
+| ring_start | 3 corners | 5.2 CPU |
+| logic | 1 | 0.2 CPU |
+
+The whole `signoff run` took 22 minutes on 8 cores (spec 1,222 s, faults 97 s), and `.ci/run`
+as a whole 23.5 minutes.
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ The first whole-TDC run at tt (`signoff sim signoff/homingtimer.toml tdc --corne
 met tdc_codes_typ with no margin: code_error_lsb = 1.000, with the three longest intervals one
 code low. A 16 ns ring transient at the trimmed ITRIM of 28.6 uA showed why. The ph0 period ran
 489, 500 and 503 ps over the first cycles and settled at 504.6 ps only about 5 ns after enable, so
-the ring gathered 0.89 LSB of lead over the first 4 ns against its settled rate. The trim measures
+the ring ran 0.89 LSB ahead of its settled rate over the first 4 ns. The trim measures
 the period between 2 and 5 ns, so the offset, measured near zero, and the late codes disagreed.
 
 A second, smaller part came from the integration step. With the transient's maximum step at 10 ps
