@@ -13,6 +13,7 @@ def main(path):
     if not rows:
         print(f"no conversions in {path}", file=sys.stderr)
         return 1
+    rows.sort(key=lambda row: float(row.group(2)))
     print("| transient | interval (ns) | code | VALID | OVER |")
     print("|---|---|---|---|---|")
     for row in rows:

@@ -97,7 +97,24 @@ typical and printed as a table of interval against code:
 
     make setup typical
 
-and the tests:
+It takes about five minutes on 8 cores. On commit f4e7dbd it printed (schematic, tt):
+
+| transient | interval (ns) | code | VALID | OVER |
+|---|---|---|---|---|
+| offset_a | 0.0000 | 12 | 1 | 0 |
+| offset_b | 0.0312 | 13 | 1 | 0 |
+| interval_0 | 0.2344 | 16 | 1 | 0 |
+| interval_1 | 2.0469 | 45 | 1 | 0 |
+| interval_2 | 3.8594 | 74 | 1 | 0 |
+| interval_3 | 5.6719 | 103 | 1 | 0 |
+| interval_4 | 7.4844 | 132 | 1 | 0 |
+| interval_5 | 9.2969 | 161 | 1 | 0 |
+| interval_6 | 11.1094 | 190 | 1 | 0 |
+| interval_7 | 12.9219 | 219 | 1 | 0 |
+| after_range | 16.5000 | 255 | 0 | 1 |
+
+The two offset transients fix the start offset, and the intervals are then placed at the centres
+of codes 16 + 29 k. The tests:
 
     make setup test
 
