@@ -161,15 +161,17 @@ Findings while building
        d_p + 127.5 to d_p + 247.5 ps.
      - serious
      - T1 and T2 now start from a replica of the prescaler clocked by sample0, so both follow d_p.
-       T1 is then d_p plus one delay cell (98 to 244 ps), inside the simulated window at every
-       corner but 30 ps short of the aperture margin at ff_hot. A delay line biased from vbn and
-       vbp, which follows the trimmed bin, is the planned fix.
+       T1 is d_p plus one delay cell, 244, 415 and 168 ps at tt, ss_cold and ff_hot (edge_gate
+       deck). That is inside the simulated window at every corner, but 2 ps short of the aperture
+       margin at tt and 41 ps short at ff_hot. A delay line biased from vbn and vbp, which follows
+       the trimmed bin, is the planned fix.
      - ``benches/edge_gate.sp``; ``tdc``.
    * - B2
-     - The prescaler's d_p is 140 ps at tt and 226 ps at ss_cold against its 100 ps budget, so at
+     - The prescaler's d_p was 140 ps at tt and 226 ps at ss_cold against its 100 ps budget, so at
        ss_cold p changes inside bin 3, where the first sample is used.
      - serious
-     - Open. The slow edge is p falling (doc/notes/prescaler_dp.md).
+     - p now comes from the TSPC output stage: 118, 208 and 82 ps at tt, ss_cold and ff_hot. Still
+       open at tt and ss_cold (doc/notes/prescaler_dp.md).
      - ``benches/prescaler.sp``; ``tdc`` at ss_cold (*pending*).
    * - B3
      - The ring's period drifted for 5 ns after enable (0.89 LSB ahead) and a 10 ps integration
