@@ -39,8 +39,8 @@ xs_preb p_rep_bl p_rep_b VDDD VSS sg13g2_buf_2
 xs1dly sample1 p_rep VDDA VSS sg13g2_dlygate4sd1_1
 
 * N sample through a replica of the counter clock path on VDDD (clock buffer with its
-* tree load, flop), T2 = d_p + d_c + one delay cell (T2 - D about 100, 155 and 70 ps at tt,
-* ss_cold and ff_hot from the block decks, inside 65 to 185 ps)
+* tree load, flop), T2 = d_p + d_c + one delay cell. T2 is 499, 835 and 342 ps at tt,
+* ss_cold and ff_hot (edge_gate deck, schematic); T2 - D must stay within 65 to 185 ps.
 xtied oned VDDD VSS sg13g2_tiehi
 xs2ck s2_ck p_rep VDDD VSS sg13g2_buf_2
 xws2ck s2_ck VSS cparasitic c=12f

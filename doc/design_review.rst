@@ -3,8 +3,9 @@ Design review
 
 The findings below come from a review of the plan before any circuit was built, from a second
 reading of the plan, and from building the first cut. Each row gives the failing case, how serious
-it is, what was done about it and the test or run that covers it. A covering run marked *pending* is not built yet and stands in
-``signoff/pending``.
+it is, what was done about it and the test or run that covers it. A covering run marked *pending*
+is not built yet and stands in ``signoff/pending``. Every figure here comes from a schematic
+simulation by the bench or deck named in its row.
 
 Findings on the plan
 --------------------

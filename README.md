@@ -52,7 +52,8 @@ so the LSB cannot be trimmed there and every ss_cold conversion codes too low. T
 
 ## Key parameters
 
-Schematic, from the same CI run; min and max are over tt, ss_cold and ff_hot.
+Schematic, from the same CI run except the prescaler's d_p, which comes from `make blocks`; min
+and max are over tt, ss_cold and ff_hot.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
