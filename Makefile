@@ -6,7 +6,7 @@ BLOCKS  := benches/blocks.toml
 CORNERS := tt,ss_cold,ff_hot
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic test typical blocks signoff plots clean
+.PHONY: all setup logic test typical blocks residue-sweep signoff plots clean
 
 all: logic
 
@@ -33,6 +33,11 @@ typical: logic
 # short block decks outside CI: edge gate delays, prescaler d_p
 blocks:
 	signoff sim $(BLOCKS) edge_gate prescaler --corner $(CORNERS)
+
+# comparator latch ratio sweep
+residue-sweep:
+	$(PYTHON) design/residue_sweep.py
+	$(PYTHON) doc/plot_residue.py
 
 signoff: logic
 	signoff run $(CONFIG)
