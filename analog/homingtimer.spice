@@ -19,8 +19,8 @@ xcomp6 VDDA VSS ph6 ph2 chop_a chop_b strobe q6 tdc_comparator
 xcomp7 VDDA VSS ph7 ph3 chop_a chop_b strobe q7 tdc_comparator
 
 * edge gate and prescaler
-xgate VDDA VDDD VSS START STOP rst_a range_end_a done_a en en_b strobe sample0 sample1 sample2
-+ tdc_edge_gate
+xgate VDDA VDDD VSS vbn vbp START STOP rst_a range_end_a done_a en en_b strobe sample0 sample1
++ sample2 tdc_edge_gate
 xpre VDDA VSS ph0 en p p_b tdc_prescaler
 
 * analog to logic, kit cells on VDDD

@@ -2,23 +2,24 @@
 .subckt tdc_bias VDDA VSS itrim vbn vbp
 
 * itrim diode and mirror to the pmos diode
-* The vbp and vbn diodes are copies of the shared ring starve devices (24u and 16u) at 3/4 of
-* their width and at the same 0.13u length, so the mirror ratio tracks the starve devices over
-* corners instead of a long-channel ratio that drifts against them. Matching comes from area in
-* layout. XNM passes four times ITRIM, so the diodes carry 3/4 of the starve current: at 3/16
-* of that the en edge kicked vbn and vbp, and the period took 5 ns to settle with 0.9 LSB of lag
-* (doc/notes/ring_settling.md).
-XND itrim itrim VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNM vbp itrim VSS VSS sg13_lv_nmos w=2u l=0.13u
-XPD vbp vbp VDDA VDDA sg13_lv_pmos w=18u l=0.13u ng=4
+* XND, XNM 4u and 16u at 0.26u: four times ITRIM into the vbp diode. The longer channel keeps
+*   the pin at or below 0.83 V at the top of the trim range at ss 1.08 V -20 C.
+XND itrim itrim VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2
+XNM vbp itrim VSS VSS sg13_lv_nmos w=16u l=0.26u ng=8
 
-* vbn diode fed from vbp
-* The second mirror keeps the trim pin and its wiring off vbn.
-XPM vbn vbp VDDA VDDA sg13_lv_pmos w=18u l=0.13u ng=4
-XNB vbn vbn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+* vbp diode, and the vbn diode fed from it
+* XPD 6u, XNB 4u: 2/15 of the ring's shared starve devices (45u and 30u) at the same length,
+*   so the starve current is 30 times ITRIM and tracks the diodes over corners. At a tenth the
+*   lines recovered from the ring's start with a 2 ns time constant at ff_hot, and the third
+*   cycle ran 4.9% fast; at a fifth the bias took 0.34 mW at tt (ring_start, tdc, schematic).
+XPD vbp vbp VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+XPM vbn vbp VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+XNB vbn vbn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * hold capacitors
-* 15u x 15u: about 0.35 pF each, ten times the starve gate load on each line
-XCN vbn VSS cap_cmim w=15u l=15u
-XCP VDDA vbp cap_cmim w=15u l=15u
+* 22u x 22u: about 0.75 pF each. The ring's start kicks the lines through the starve devices'
+*   gate-drain charge, and 0.35 pF left the third cycle 3% fast at ff_hot (ring_start,
+*   schematic).
+XCN vbn VSS cap_cmim w=22u l=22u
+XCP VDDA vbp cap_cmim w=22u l=22u
 .ends tdc_bias

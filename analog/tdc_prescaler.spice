@@ -14,7 +14,11 @@ XM3 a p VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMr a en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * precharged stage
+* XMh holds b high while en is low. The ring rests with ph0 high, so without it b floated with
+*   clk high, and p came up at 1 from the operating point, one period ahead (tdc at ss_cold,
+*   schematic).
 XM4 b clk VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMh b en VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM5 b a n1 VSS sg13_lv_nmos w=1.2u l=0.13u
 XM6 n1 clk VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 

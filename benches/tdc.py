@@ -22,8 +22,9 @@ EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
 T_START = 4e-9           # after POR_N and up to two RST_N pulses
 READOUT = 21e-9          # stop to CODE: samples, synchroniser, one more RCLK cycle (4 ns), margin
-FIRST_CODE = 16          # N position 0
-CODE_STEP = 29           # reaches all eight fine codes and both sides of each zone
+FIRST_CODE = 6
+CODE_STEP = 35           # all eight fine codes, N positions 2 to 15, the last in the top eight
+LATE = 0.85              # the last interval late in N's position 11, the N zone's edge
 AFTER_RANGE = 16.5e-9
 
 # Logic energy from the typical Liberty (sg13g2_dfrbpq_1): about 32 fJ a clock cycle and
@@ -221,7 +222,7 @@ def main():
         jobs = []
         for index in range(8):
             code = FIRST_CODE + CODE_STEP * index
-            interval = offset + (code + 0.5) * lsb
+            interval = offset + (code + (LATE if index == 7 else 0.5)) * lsb
             jobs.append((f"interval_{index}", interval, index % 2, {"hold_stop": index == 3}))
         jobs.append(("after_range", AFTER_RANGE, 0, {"expect_over": True, "power": True}))
         # longest transients first, so the four workers finish together
@@ -235,6 +236,8 @@ def main():
     analog_w = after.power
     logic_w = logic_energy(16, 4, 16) / 16e-9
     print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"stop_at_start_code = {first.code}")
+    print(f"range_from_start_ns = {(offset + 256 * lsb) * 1e9:.4f}")
     print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
     for name, conversion in (("offset_a", first), ("offset_b", second)):
         print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "

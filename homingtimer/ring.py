@@ -11,8 +11,12 @@ from homingtimer import spice
 
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
-TYPICAL_ITRIM_UA = 15.0
-ITRIM_RANGE = (0.5, 2.0)
+TYPICAL_ITRIM_UA = 32.0
+ITRIM_RANGE = (0.2, 5.0)
+ANALOG = Path(__file__).resolve().parents[1] / "analog"
+LOADS = ["tdc_bias", "tdc_comparator", "tdc_prescaler"]
+REST_HIGH = ["b0", "a1", "b2", "a3"]
+REST_LOW = ["a0", "b1", "a2", "b3"]
 EN_DELAY_NS = 0.2
 EN_RISE_PS = 62.5
 SETTLE_NS = 2.0
@@ -75,6 +79,49 @@ def first_edges(waves, start):
     return result
 
 
+def enable_time(waves):
+    """The one time en crosses half its swing."""
+    vdd = float(np.max(waves["en"]))
+    start = crossings(waves["time"], waves["en"], vdd / 2)
+    if start.size != 1:
+        raise MeasurementError(f"en crosses half supply {start.size} times, expected once")
+    return float(start[0])
+
+
+def first_edge_parts(waves, start, probe="a0"):
+    """First edge after en split into en to stage 0 switching, stage 0 and phase buffer.
+
+    Stage 0 switches when its output a0 has risen by 10% of the swing, and counts until a0
+    crosses half swing; the buffer part runs from there to ph4 at half swing. ph0's first fall
+    (the gated NMOS side) is returned too.
+    """
+    time = waves["time"]
+    vdd = float(np.max(waves["en"]))
+    node = waves[probe]
+    times = {}
+    for key, wave, level, rising in (("leave", node, 0.1 * vdd, True), ("half", node, 0.5 * vdd, True),
+                                     ("phase", waves["ph4"], 0.5 * vdd, True),
+                                     ("ph0_fall", waves["ph0"], 0.5 * vdd, False)):
+        edges = crossings(time, wave, level, rising)
+        edges = edges[edges > start - 100e-12]
+        if edges.size == 0:
+            raise MeasurementError(f"no {key} edge after en")
+        times[key] = float(edges[0])
+    if not start < times["leave"] < times["half"] < times["phase"]:
+        raise MeasurementError(f"first edge out of order: en {start:.4g}, {times}")
+    return {"enable": times["leave"] - start, "stage": times["half"] - times["leave"],
+            "buffer": times["phase"] - times["half"], "ph0_fall": times["ph0_fall"]}
+
+
+def rest_current(waves, after):
+    """Mean supply current of the ring and its buffers after a time, from the vring source."""
+    time, current = waves["time"], waves["iring"]
+    late = time > after
+    if np.count_nonzero(late) < 2:
+        raise MeasurementError(f"no samples after {after:g} for the rest current")
+    return float(-np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0]))
+
+
 def check_order(first):
     """Raise unless the phases first rise in the order ph4, ph5, ph6, ph7, ph0, ph1, ph2, ph3."""
     expected = [PHASES[k] for k in PHASE_ORDER]
@@ -110,37 +157,42 @@ def has_cell(netlist, cell):
 
 
 def load_lines(netlist):
-    """Phase loads: two comparators per phase when the cell is in the netlist, else 4 fF each."""
-    lines = []
-    if has_cell(netlist, "tdc_comparator"):
-        lines.append("vchop chop_b 0 {vdd}")
-        for k in range(8):
-            lines.append(f"xcmp{k} vdda 0 ph{k} ph{(k + 4) % 8} 0 chop_b 0 q{k} tdc_comparator")
-    else:
-        for k in range(8):
-            lines.append(f"xwa{k} ph{k} 0 cparasitic c=4f")
-            lines.append(f"xwb{k} ph{k} 0 cparasitic c=4f")
-    if has_cell(netlist, "tdc_prescaler"):
-        lines.append("xpre vdda 0 ph0 en p p_b tdc_prescaler")
-    else:
-        lines.append("xclk ph0 0 cparasitic c=2f")
+    """Schematics of the bias and loads that the netlist lacks, then two comparators a phase and
+    the prescaler on ph0."""
+    lines = [f".include {ANALOG / f'{cell}.spice'}" for cell in LOADS if not has_cell(netlist, cell)]
+    lines.append("vchop chop_b 0 {vdd}")
+    for k in range(8):
+        lines.append(f"xcmp{k} vdda 0 ph{k} ph{(k + 4) % 8} 0 chop_b 0 q{k} tdc_comparator")
+    lines.append("xpre vdda 0 ph0 en p p_b tdc_prescaler")
     return lines
 
 
-def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="waves.txt",
-              max_step="2p"):
-    """Deck of tdc_bias and tdc_ring with their loads, enabled at EN_DELAY_NS, at itrim_ua."""
+def rest_state():
+    """Initial levels of the ring nodes, the rest state of en low."""
+    high = " ".join(f"v(xring.{node})={{vdd}}" for node in REST_HIGH)
+    low = " ".join(f"v(xring.{node})=0" for node in REST_LOW)
+    return f".ic {high} {low}"
+
+
+def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a0", "a1"), waves="waves.txt",
+              max_step="2p", enable=True):
+    """Deck of tdc_bias and tdc_ring with their loads, enabled at EN_DELAY_NS, at itrim_ua.
+
+    The ring and its buffers run from their own source vring. With enable False en stays low.
+    """
     if not itrim_ua > 0:
         raise MeasurementError(f"ITRIM must be positive, got {itrim_ua}")
     rise = EN_RISE_PS * 1e-12
-    start = EN_DELAY_NS * 1e-9
-    vectors = ["v(en)"] + [f"v({name})" for name in PHASES] + [f"v(xring.{node})" for node in probes]
+    start = EN_DELAY_NS * 1e-9 if enable else 1.0
+    vectors = (["v(en)", "v(en_b)"] + [f"v({name})" for name in PHASES]
+               + [f"v(xring.{node})" for node in probes] + ["i(vring)"])
     lines = [
         "* homingtimer ring at one trim current",
         f".include {header}",
         f".include {netlist}",
         ".option method=gear reltol=1e-4",
         "vdd vdda 0 {vdd}",
+        "vring vring 0 {vdd}",
         "",
         "* trim current with a 1 Mohm output resistance",
         f"iit vdda itrim {itrim_ua:.6g}u",
@@ -152,7 +204,8 @@ def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="wav
         f"venb enbx 0 pulse({{vdd}} 0 {start:.6g} {rise:.6g} {rise:.6g} 1 2)",
         "ren enx en 50",
         "renb enbx en_b 50",
-        "xring vdda 0 vbn vbp en en_b " + " ".join(PHASES) + " tdc_ring",
+        "xring vring 0 vbn vbp en en_b " + " ".join(PHASES) + " tdc_ring",
+        rest_state(),
         "",
         "* phase loads",
         *load_lines(netlist),
@@ -164,11 +217,13 @@ def ring_deck(header, netlist, itrim_ua, stop_ns=5.0, probes=("a1",), waves="wav
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", ["en"] + PHASES + list(probes)
+    return "\n".join(lines) + "\n", ["en", "en_b"] + PHASES + list(probes) + ["iring"]
 
 
-def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring", max_step="2p"):
-    deck, names = ring_deck(header, netlist, itrim_ua, stop_ns, waves=f"{name}.txt", max_step=max_step)
+def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring", max_step="2p",
+             probes=("a0", "a1"), enable=True):
+    deck, names = ring_deck(header, netlist, itrim_ua, stop_ns, probes=probes, waves=f"{name}.txt",
+                            max_step=max_step, enable=enable)
     spice.run(deck, folder, name=name)
     return read_waves(Path(folder) / f"{name}.txt", names)
 

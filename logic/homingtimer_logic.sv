@@ -118,7 +118,9 @@ module homingtimer_logic #(
   // Fine decode
   // We take the rotation of 8'b00001111 nearest to the word in Hamming distance. One flipped bit
   // leaves the true position at distance 1, a neighbour at 1 or 3 and every other rotation at 3 or
-  // more, so a single bubble moves f by one bin at most.
+  // more, so a single bubble moves f by one bin at most. A tie between neighbours goes to the
+  // earlier rotation, 7 before 0 included, so that a bubble at either edge of p's zone (0 to 4)
+  // picks a p sample that was taken clear of p's change.
   function automatic logic [2:0] leading_one(input logic [7:0] word);
     logic [7:0] pattern;
     int         distance, best;
@@ -131,7 +133,7 @@ module homingtimer_logic #(
       distance = 0;
       for (int bit_index = 0; bit_index < 8; bit_index++)
         if (word[bit_index] != pattern[bit_index]) distance++;
-      if (distance < best) begin
+      if (distance < best || (distance == best && leading_one == 3'((k + 1) % 8))) begin
         best = distance;
         leading_one = 3'(k);
       end
@@ -169,8 +171,7 @@ module homingtimer_logic #(
   logic [9:0] timestamp;
 
   assign position     = leading_one(fine ^ {8{chop}});
-  assign p_resolved   = (position <= 3'd2) ? p_second :
-                        (position == 3'd7) ? ~p_second : p_first;
+  assign p_resolved   = (position <= 3'd4) ? p_second : p_first;
   assign stop_phase   = {p_resolved, position};
   assign count_first  = coarse_count(low_first, high_first, flag_first, overflow_first);
   assign count_second = coarse_count(low_second, high_second, flag_second, overflow_second);

@@ -139,5 +139,68 @@ def test_ring_deck_rejects_bad_current(tmp_path):
     with pytest.raises(ring.MeasurementError):
         ring.ring_deck("header.spice", netlist, 0.0)
     deck, names = ring.ring_deck("header.spice", netlist, 30.0)
-    assert "iit vdda itrim 30u" in deck and "cparasitic c=4f" in deck
-    assert names[:2] == ["en", "ph0"]
+    assert "iit vdda itrim 30u" in deck
+    assert "tdc_comparator.spice" in deck and "tdc_bias.spice" in deck
+    assert names[:3] == ["en", "en_b", "ph0"] and names[-1] == "iring"
+
+
+def test_ring_deck_takes_loads_from_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in
+                               ["tdc_ring", "tdc_bias", "tdc_comparator", "tdc_prescaler"]))
+    deck, _ = ring.ring_deck("header.spice", netlist, 30.0)
+    assert "analog" not in deck.replace(str(netlist), "")
+    assert ".ic v(xring.b0)={vdd}" in deck and "v(xring.a0)=0" in deck
+
+
+# First edge by parts
+
+def start_waves(enable=200e-12, leave=240e-12, half=290e-12, phase=380e-12, fall=350e-12,
+                vdd=1.2, step=1e-12, stop=1e-9):
+    time = np.arange(0, stop, step)
+
+    def ramp(t0, t1, rising=True):
+        value = np.clip((time - t0) / (t1 - t0), 0, 1) * vdd
+        return value if rising else vdd - value
+
+    # a0 rises linearly so that it leaves 10% at leave and reaches 50% at half
+    slope = 0.4 * vdd / (half - leave)
+    a0 = np.clip((time - leave) * slope + 0.1 * vdd, 0, vdd)
+    a0[time < leave - 0.1 * vdd / slope] = 0
+    waves = {"time": time, "en": ramp(enable - 25e-12, enable + 25e-12), "a0": a0,
+             "ph4": ramp(phase - 10e-12, phase + 10e-12), "ph0": ramp(fall - 10e-12, fall + 10e-12, False)}
+    return waves
+
+
+def test_first_edge_parts_known_answer():
+    waves = start_waves()
+    start = ring.enable_time(waves)
+    parts = ring.first_edge_parts(waves, start)
+    assert start == pytest.approx(200e-12, abs=1e-13)
+    assert parts["enable"] == pytest.approx(40e-12, abs=1e-12)
+    assert parts["stage"] == pytest.approx(50e-12, abs=1e-12)
+    assert parts["buffer"] == pytest.approx(90e-12, abs=1e-12)
+    assert parts["ph0_fall"] == pytest.approx(350e-12, abs=1e-12)
+    assert parts["enable"] + parts["stage"] + parts["buffer"] == pytest.approx(180e-12, abs=1e-12)
+
+
+def test_first_edge_parts_rejects_phase_before_stage():
+    waves = start_waves(phase=270e-12)
+    with pytest.raises(ring.MeasurementError):
+        ring.first_edge_parts(waves, ring.enable_time(waves))
+
+
+def test_enable_time_rejects_two_edges():
+    waves = start_waves()
+    late = (waves["time"] > 600e-12) & (waves["time"] < 700e-12)
+    waves["en"] = np.where(late, 0.0, waves["en"])
+    with pytest.raises(ring.MeasurementError):
+        ring.enable_time(waves)
+
+
+def test_rest_current_known_answer():
+    time = np.linspace(0, 3e-9, 301)
+    current = np.where(time > 2e-9, -0.5e-6, -5e-3)
+    assert ring.rest_current({"time": time, "iring": current}, 2e-9) == pytest.approx(0.5e-6, rel=1e-6)
+    with pytest.raises(ring.MeasurementError):
+        ring.rest_current({"time": time, "iring": current}, 3e-9)

@@ -17,7 +17,8 @@ module homingtimer_logic_tb;
   logic [7:0] code;
   logic       valid, over, chop, range_end, done;
 
-  homingtimer_logic dut (.*);
+  // The behavioural ring has no STOP path, so its own alignment is the rest position f = 3
+  homingtimer_logic #(.ALIGN(3)) dut (.*);
 
   always #2000 rclk = ~rclk;
 
@@ -150,9 +151,9 @@ module homingtimer_logic_tb;
   endtask
 
   // Sweep
-  real prescaler_delays[3] = '{0.0, 50.0, 100.0};
-  real counter_delays[3]   = '{0.0, 300.0, 585.0};
-  real first_delays[2]     = '{230.0, 275.0};
+  real prescaler_delays[3] = '{70.0, 150.0, 240.0};
+  real counter_delays[3]   = '{0.0, 300.0, 445.0};
+  real first_margins[2]    = '{70.0, 115.0};
   real second_margins[2]   = '{65.0, 185.0};
   real fractions[3]        = '{4.1, 31.7, 58.9};
   real named_stops[3]      = '{15900.0, 16000.0, 16300.0};
@@ -192,25 +193,26 @@ module homingtimer_logic_tb;
     combination = 0;
     foreach (prescaler_delays[a])
       foreach (counter_delays[b])
-        foreach (first_delays[c])
+        foreach (first_margins[c])
           foreach (second_margins[d]) begin
             second_delay = prescaler_delays[a] + counter_delays[b] + second_margins[d];
             for (int bin = 0; bin < 263; bin++)
               convert(stop_in_bin(bin, fractions[(bin + combination) % 3]), 1'b1, -1,
-                      prescaler_delays[a], counter_delays[b], first_delays[c], second_delay);
+                      prescaler_delays[a], counter_delays[b],
+                      prescaler_delays[a] + first_margins[c], second_delay);
             foreach (named_stops[e])
               convert(named_stops[e], 1'b1, -1, prescaler_delays[a], counter_delays[b],
-                      first_delays[c], second_delay);
-            convert(0.0, 1'b0, -1, prescaler_delays[a], counter_delays[b], first_delays[c],
-                    second_delay);
+                      prescaler_delays[a] + first_margins[c], second_delay);
+            convert(0.0, 1'b0, -1, prescaler_delays[a], counter_delays[b],
+                    prescaler_delays[a] + first_margins[c], second_delay);
             combination++;
           end
 
     // Single bubbles in the fine word
     for (int bin = 0; bin < 256; bin++)
       for (int bubble = 0; bubble < 8; bubble += 3)
-        convert(stop_in_bin(bin, fractions[bin % 3]), 1'b1, (bubble + bin) % 8, 50.0, 300.0,
-                250.0, 475.0);
+        convert(stop_in_bin(bin, fractions[bin % 3]), 1'b1, (bubble + bin) % 8, 150.0, 300.0,
+                240.0, 575.0);
 
     // Half-gray reads across each junction, mixed ones included
     for (int count = 0; count < 18; count++) begin

@@ -11,7 +11,7 @@ A stop captures p, N with its flag and the overflow bit on sample0, p again on s
 The correction works as follows:
 
 1. The fine word is XORed with chop, and f is the rotation of `00001111` nearest to it in Hamming distance. A clean word gives its leading one exactly. One flipped bit leaves the true rotation at distance 1 and every rotation more than one bin away at 3 or more, so a single bubble moves f by one bin at most.
-2. p is taken from sample1 for f = 0 to 2, inverted from sample1 for f = 7 and from sample0 for f = 3 to 6 (Xu, section 4.4.2).
+2. p is taken from sample1 for f = 0 to 4 and from sample0 for f = 5 to 7 (Xu, section 4.4.2). The five-bin zone covers a prescaler delay d_p of 65 to 247 ps, because sample1 follows sample0 by d_p plus a starved delay X of 65 to 122 ps (about 1.5 bins) from the edge gate.
 3. The stop position in N's period is x = 8p + f. N and the overflow bit come from sample2 when x < 12 and from sample0 otherwise.
 4. Each N sample is corrected with its flag. The flag toggles half way through each low cycle, so at every junction it holds the parity of the high part after the junction. A read that mixes the two sides of a junction is mapped to the count before it, as in Xu, Table 5.
 5. The timestamp is 256 ovf + 16 N + 8 p + f - ALIGN (ALIGN = 3, a parameter). Below 256 it is put out with VALID. At 256 or more, or when range_end came without any stop, OVER is set and CODE reads 255. A timestamp below 0, which only a bubble at the start can give, reads 0.

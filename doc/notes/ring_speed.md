@@ -117,3 +117,24 @@ With en held low for 5 ns the ring supply draws 0.005 uA at tt (ITRIM 25.3 uA) a
 ## Still open
 
 The first edge at ss_cold, and the 120 ps target at tt. The delay chain and the boost run at the unstarved speed, so they do not track the trim.
+
+# Fifth design: two-device stacks with a gated stage 0
+
+## What changed
+
+After four attempts on the three-device stack we changed the stage itself. Stages 1 to 3 are now two-device stacks: one starve device a side, shared by the stage's two outputs, and the main inverter, with no enable device in series. Only stage 0 is gated. It is a NOR and a NAND (a0 = NOR(b3, en_b), b0 = NAND(a3, en)), so with en low it holds a0 low and b0 high against its inputs and nothing conducts. Both of its shared nodes then rest at their rails, and the start boost of the fourth attempt is gone. The stage table is `design/stage.csv` (`python3 design/sweep.py stage`, schematic, with the real comparators, prescaler, buffers, keepers, holds and wire loads).
+
+| Corner | Unstarved stage, 5u/7.5u main devices |
+|---|---|
+| ss 1.08 V -20 C | 51.5 ps |
+| ss 1.08 V 85 C | 52.0 ps |
+
+These two figures come from the first sizing of this ring (keepers on the rails, 0.6u/0.9u and 2u/3u buffers), before the changes listed below added load.
+
+## What failed on the way
+
+- Keepers at 0.15u, on the rails. With 5u main devices the two edges that run round the eight-inverter loop drifted together, and the bins paired up at 10 and 80 ps at ss_cold. Keepers at a fifth of the main devices hold them apart.
+- Keepers on the rails at that size. At ff_hot and low ITRIM a full-on keeper out-pulled the starved main device, and the ring ran irregularly. The keepers now take their sources from the shared starved nodes, which is safe for the gated stage 0 because its gating sits in the output branches, not on the shared nodes.
+- Stage 0's gating. Its series device slows the gated edge most where the stage is nearly unstarved (ss_cold), while the charge stored on its internal node speeds it where the stage is starved (ff_hot). Gating devices of 2 to 4 times the main width left the gated bin 24 ps long at ss_cold and 11 ps short at ff_hot. Gating on the output side of the main device was worse (up to 57 ps). Diffusion dummies on the shared nodes of stages 1 to 3, equal to the gating devices, removed most of the corner dependence but made the shared nodes so large that the delay no longer followed the current at ff_hot (53.6 ps at the bottom of the range). Half-size dummies, gating devices four times the main width and the gated main device 30% wider leave every bin within about 6 ps of the mean at the trimmed current at all three corners.
+- The bias lines' recovery. With the diodes at a tenth of the starve devices the lines recovered from the start with a 2 ns time constant at ff_hot, and the third cycle ran 4.9% fast. The diodes are now a fifth of the starve devices, the hold capacitors 0.75 pF, and small gate capacitors on the enable edges oppose the kick.
+- The phase buffers. With 0.6u/0.9u and 2u/3u the buffer was 157 ps of a 242 ps first edge at ss_cold, because the starved ring edge is slow. The buffers are now 1.5u/1.5u and 3u/6u, skewed for a rising phase.
