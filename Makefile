@@ -6,15 +6,15 @@ BLOCKS  := benches/blocks.toml
 CORNERS := tt,ss_cold,ff_hot
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic test typical blocks residue-sweep signoff plots clean
+.PHONY: all setup logic test typical blocks zones bias-op residue-sweep crossings layout signoff plots clean
 
-all: logic
+all: logic layout
 
 # Debian and PyPI packages; ngspice, Verilator, Icarus, Yosys, signoff and the kit come with the machine
 setup:
 	if command -v apt-get >/dev/null; then apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ >/dev/null; fi
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 	@for tool in ngspice verilator iverilog yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT"; exit 1; }
@@ -34,13 +34,30 @@ typical: logic
 blocks:
 	signoff sim $(BLOCKS) edge_gate prescaler --corner $(CORNERS)
 
+# double-sampling margins in the whole TDC
+zones: logic
+	signoff sim benches/zones.toml zones --corner $(CORNERS)
+
+# bias operating points, both ends of ITRIM
+bias-op:
+	$(PYTHON) design/bias_op.py
+
 # comparator latch ratio sweep
 residue-sweep:
 	$(PYTHON) design/residue_sweep.py
 	$(PYTHON) doc/plot_residue.py
 
-signoff: logic
+# crossing corners, split supplies
+crossings: logic
+	$(PYTHON) design/crossings.py
+
+# drawn ring GDS
+layout:
+	$(PYTHON) layout/ring.py
+
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/tdc_ring.toml
 
 # README figures from the last signoff run
 plots:

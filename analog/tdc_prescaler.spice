@@ -6,10 +6,12 @@ XMi1 en_b en VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMi2 en_b en VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 * input stage, forced low while en is low
-XM1 s1 p VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-* 0.6u: three-high stack must lift a within the 250 ps clk-low half at ss_cold
-XMe s2 en_b s1 VDDA sg13_lv_pmos w=0.6u l=0.13u
-XM2 a clk s2 VDDA sg13_lv_pmos w=0.4u l=0.13u
+* 1.5u, 1.5u, 1.2u: the three-high stack must lift a within the clk-low half, which the phase
+*   buffers shorten to about 170 ps at ss_cold. At 0.6u, 0.6u and 0.4u the prescaler stopped
+*   dividing there with a 200 ps low half (prescaler deck with thigh = 300p).
+XM1 s1 p VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMe s2 en_b s1 VDDA sg13_lv_pmos w=1.5u l=0.13u
+XM2 a clk s2 VDDA sg13_lv_pmos w=1.2u l=0.13u
 XM3 a p VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMr a en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -17,7 +19,8 @@ XMr a en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * XMh holds b high while en is low. The ring rests with ph0 high, so without it b floated with
 *   clk high, and p came up at 1 from the operating point, one period ahead (tdc at ss_cold,
 *   schematic).
-XM4 b clk VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+* 1.2u: b must precharge within the same short low half
+XM4 b clk VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMh b en VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM5 b a n1 VSS sg13_lv_nmos w=1.2u l=0.13u
 XM6 n1 clk VSS VSS sg13_lv_nmos w=0.8u l=0.13u

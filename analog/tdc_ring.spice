@@ -8,18 +8,22 @@
 * its inputs, stages 1 to 3 settle to static levels and no device conducts. Both shared nodes
 * of stage 0 then sit at their rails, so the first edge comes one stage delay after en.
 
-* sizes (design/sweep.py, design/stage.csv)
+* sizes (design/sweep.py, design/stage.csv, doc/notes/ring_speed.md)
 * XPM 7.5u, XNM 5u: main inverter, 51.5 ps unstarved at ss 1.08 V -20 C and 52.0 ps at 85 C
-*   with the real loads; 4u gave 55 ps, 6u gains 1 ps for 20% more ring power
+*   with the real loads in the first sizing; 4u gave 55 ps, 6u gains 1 ps for 20% more power
 * XPS 45u, XNS 30u: shared starve pair, six times the main NMOS, so the unstarved stack is
 *   within 2 ps of nine times and the starve devices run at low overdrive
-* XPG 60u, XNG 40u: stage 0 gating on the rail side of the main device. At 4u/6u the gated
-*   bin was 12 ps long at ss_cold; at this size the stage 0 bins are within 5 ps at every corner
-* XPD, XND: stages 1 to 3 carry the gating devices' diffusion on their shared nodes, because
-*   the charge on a shared node speeds a starved edge, and unequal nodes made stage 0 10 ps
-*   fast at ff_hot
-* XPK 1.5u, XNK 1u: keepers at a fifth of the main devices. At 0.15u the two edges running
-*   round the eight-inverter loop drifted together and the bins paired up 10 and 80 ps
+* XPG 30u, XNG 20u: stage 0 gating on the rail side of the main device, four times the main
+*   devices. At twice, the gated bin was 24 ps long at ss_cold.
+* XPM_a0 9.75u, XNM_b0 6.5u: the gated edges' main devices 30% wider, against the gating
+*   device's resistance, which counts most where the stage is nearly unstarved (ss_cold)
+* XPD 15u, XND 10u: stages 1 to 3 carry half the gating devices' width of diffusion on their
+*   shared nodes, because the charge on a shared node speeds a starved edge. With none, stage 0
+*   ran 11 ps fast at ff_hot; with the full width, the delay stopped following the current.
+* XPK 1.5u, XNK 1u: keepers at a fifth of the main devices, on the shared starved nodes. At
+*   0.15u the two edges running round the eight-inverter loop drifted together and the bins
+*   paired up 10 and 80 ps; on the rails, a full-on keeper out-pulled the starved main device
+*   at ff_hot.
 * XHP, XHN 0.3u: rest-state holds and their dummies, every output the same load
 
 * bias kick compensation
@@ -106,58 +110,59 @@ XPK_b3 b3 a3 p3 VDDA sg13_lv_pmos w=1.5u l=0.13u
 XNK_b3 b3 a3 n3 VSS sg13_lv_nmos w=1u l=0.13u
 
 * phase buffers
-* XB1 1u/1u, XB2 2.5u/5u: most of the first edge is this buffer, because the starved ring
+* XB1 1.2u/1u, XB2 2.5u/5u: most of the first edge is this buffer, because the starved ring
 *   edge is slow. 0.6u/0.9u and 2u/3u took 124 ps of a 213 ps first edge at tt and 157 ps of
-*   242 ps at ss_cold (ring_start, schematic). The pair is skewed for a rising phase. Every
-*   phase has the same buffer and each comparator sees a rising against a falling phase, so
-*   the skew moves every decision alike.
-XB1N_4 m4 a0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+*   242 ps at ss_cold. The first inverter is skewed for a rising phase. Every phase has the same
+*   buffer and each comparator sees a rising against a falling phase, so the skew moves every
+*   decision alike. It also stretches the phases' high half: at 1.5u/0.75u ph0 was low for
+*   only 125 ps at ss_cold, too short for the prescaler (ring_start, schematic).
+XB1N_4 m4 a0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_4 m4 a0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_4 ph4 m4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_4 ph4 m4 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_0 m0 b0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_0 m0 b0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_0 m0 b0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_0 ph0 m0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_0 ph0 m0 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_1 m1 a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_1 m1 a1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_1 m1 a1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_1 ph1 m1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_1 ph1 m1 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_5 m5 b1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_5 m5 b1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_5 m5 b1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_5 ph5 m5 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_5 ph5 m5 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_6 m6 a2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_6 m6 a2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_6 m6 a2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_6 ph6 m6 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_6 ph6 m6 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_2 m2 b2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_2 m2 b2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_2 m2 b2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_2 ph2 m2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_2 ph2 m2 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_3 m3 a3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_3 m3 a3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_3 m3 a3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_3 ph3 m3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_3 ph3 m3 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
-XB1N_7 m7 b3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N_7 m7 b3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_7 m7 b3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XB2N_7 ph7 m7 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XB2P_7 ph7 m7 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
 
 * prescaler clock dummies
-* 1u/1.5u gate pair: about the 2 fF TSPC clock input that ph0 drives
-XDN_1 VSS ph1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_1 VDDA ph1 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_2 VSS ph2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_2 VDDA ph2 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_3 VSS ph3 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_3 VDDA ph3 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_4 VSS ph4 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_4 VDDA ph4 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_5 VSS ph5 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_5 VDDA ph5 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_6 VSS ph6 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_6 VDDA ph6 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XDN_7 VSS ph7 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDP_7 VDDA ph7 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+* 1.8u/2.4u gate pair: about the TSPC clock input that ph0 drives (4.2u of gate)
+XDN_1 VSS ph1 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_1 VDDA ph1 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_2 VSS ph2 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_2 VDDA ph2 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_3 VSS ph3 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_3 VDDA ph3 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_4 VSS ph4 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_4 VDDA ph4 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_5 VSS ph5 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_5 VDDA ph5 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_6 VSS ph6 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_6 VDDA ph6 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XDN_7 VSS ph7 VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XDP_7 VDDA ph7 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 .ends tdc_ring

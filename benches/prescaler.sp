@@ -5,7 +5,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * clock through a phase buffer
-vclk sclk 0 pulse(0 {vdd} 200p 31.25p 31.25p 218.75p 500p)
+.param thigh=218.75p
+vclk sclk 0 pulse(0 {vdd} 200p 31.25p 31.25p {thigh} 500p)
 rclk sclk bclk 50
 xc1 mclk bclk vdda 0 vdda 0 bench_inverter
 xc2 clk mclk vdda 0 vdda 0 bench_inverter_out

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""First-cut sizes of tdc_bias and tdc_ring from the design/ tables."""
+"""Ring and bias sizes from the design/ stage table."""
 
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -14,10 +13,10 @@ from sweep import STAGE  # noqa: E402
 
 from homingtimer import ring  # noqa: E402
 
-UNSTARVED_LIMIT_PS = 47.0
-MAIN_NMOS_UM = 2.0
-DIODE_NMOS_UM = 12.0
-DIODE_GAIN = 4          # ITRIM into the diodes, doc/notes/ring_settling.md
+UNSTARVED_LIMIT_PS = 52.0
+MAIN_NMOS_UM = 5.0
+DIODE_SHARE = 2 / 15      # bias diodes against the starve devices
+ITRIM_GAIN = 4            # ITRIM into the vbp diode
 
 
 def read_table(path):
@@ -26,41 +25,40 @@ def read_table(path):
     return list(csv.DictReader(lines))
 
 
-def unstarved(corner):
-    rows = read_table(ROOT / "design" / f"stage_{corner}.csv")
-    return {float(row["wn_um"]): float(row["stage_ps"]) for row in rows if row["starve_ua"] == "unstarved"}
-
-
 def main():
-    slow = unstarved("ss_cold")
-    typical = unstarved("tt")
-    print("unstarved stage delay against main nmos width (ps)")
-    for width in sorted(slow):
-        print(f"  w = {width:.1f} um   ss_cold {slow[width]:6.1f}   tt {typical.get(width, math.nan):6.1f}")
-    best = min(slow.values())
-    verdict = "met" if best <= UNSTARVED_LIMIT_PS else "not met"
-    print(f"authority at ss_cold: best unstarved {best:.1f} ps against {UNSTARVED_LIMIT_PS} ps, {verdict}")
+    rows = read_table(ROOT / "design" / "stage.csv")
+    print("unstarved stage delay, starve devices six times the main NMOS (ps)")
+    for row in rows:
+        if row["starve_ua"] == "unstarved" and float(row["starve_ratio"]) == STAGE["starve_n"]:
+            verdict = "" if row["corner"] not in ("ss_cold", "ss_hot") else (
+                " met" if float(row["stage_ps"]) <= UNSTARVED_LIMIT_PS else " not met")
+            print(f"  {row['corner']:8s} w = {float(row['wn_um']):.1f} um  {float(row['stage_ps']):6.1f}{verdict}")
 
     w = MAIN_NMOS_UM
     sizes = {
         "main nmos": w, "main pmos": STAGE["wp"] * w,
-        "keeper nmos": STAGE["keeper_n"], "keeper pmos": STAGE["keeper_p"],
-        "enable nmos": STAGE["wne"] * w, "enable pmos": STAGE["wpe"] * w,
-        "starve nmos": STAGE["wns"] * w, "starve pmos": STAGE["wps"] * w,
+        "starve nmos": STAGE["starve_n"] * w, "starve pmos": STAGE["starve_p"] * w,
+        "stage 0 gating nmos": STAGE["gate_n"] * w, "stage 0 gating pmos": STAGE["gate_p"] * w,
+        "stage 0 gated main nmos": (1 + STAGE["boost"]) * w,
+        "stage 0 gated main pmos": (1 + STAGE["boost"]) * STAGE["wp"] * w,
+        "diffusion dummy nmos": STAGE["equalize"] * STAGE["gate_n"] * w,
+        "diffusion dummy pmos": STAGE["equalize"] * STAGE["gate_p"] * w,
+        "keeper nmos": STAGE["keeper_n"] * w, "keeper pmos": STAGE["keeper_p"] * w,
         "hold": STAGE["whold"], "buffer 1 nmos": STAGE["wb1n"], "buffer 1 pmos": STAGE["wb1p"],
         "buffer 2 nmos": STAGE["wb2n"], "buffer 2 pmos": STAGE["wb2p"],
-        "boost nmos": STAGE["boost_n"], "boost pmos": STAGE["boost_p"],
     }
-    print("tdc_ring widths (um, l = 0.13 um), enable and starve devices shared by a stage")
+    print("tdc_ring widths (um, l = 0.13 um)")
     for name, value in sizes.items():
-        print(f"  {name:14s} {value:5.2f}")
+        print(f"  {name:24s} {value:6.2f}")
 
-    ratio = DIODE_GAIN * sizes["starve nmos"] / DIODE_NMOS_UM
+    diode_n = DIODE_SHARE * sizes["starve nmos"]
+    diode_p = DIODE_SHARE * sizes["starve pmos"]
+    gain = ITRIM_GAIN / DIODE_SHARE
+    low, high = (ring.TYPICAL_ITRIM_UA * ratio for ratio in ring.ITRIM_RANGE)
     print("tdc_bias")
-    print(f"  vbn diode {DIODE_NMOS_UM:.2f} um, vbp diode {DIODE_NMOS_UM * STAGE['wps'] / STAGE['wns']:.2f} um,"
-          f" ITRIM to starve ratio {ratio:.3g}")
-    print(f"  typical ITRIM {ring.TYPICAL_ITRIM_UA:.0f} uA, {ratio * ring.TYPICAL_ITRIM_UA:.0f} uA a starve device,"
-          f" bias supply {(1 + 2 * DIODE_GAIN) * ring.TYPICAL_ITRIM_UA * 1.2:.0f} uW at 1.2 V")
+    print(f"  vbn diode {diode_n:.2f} um, vbp diode {diode_p:.2f} um, starve current {gain:.0f} times ITRIM")
+    print(f"  ITRIM typical {ring.TYPICAL_ITRIM_UA:g} uA, range {low:g} to {high:g} uA")
+
 
 if __name__ == "__main__":
     main()
