@@ -72,11 +72,11 @@ xws2q sample2 VSS cparasitic c=3f
 .subckt tdc_starved_delay y a VDDA VSS vbn vbp
 
 * starved inverter, a fifth of a ring stage
-* 1u/1.5u main and 6.5u/9.75u starve devices, about the ring's current density, so the
-*   inverter follows the trimmed bin. At 6u/9u X was 90, 115 and 82 ps at tt, ss_cold and
-*   ff_hot, 7.5 ps inside the 122.5 ps limit of p's zone at ss_cold.
-XPS h vbp VDDA VDDA sg13_lv_pmos w=9.75u l=0.13u ng=3
-XNS t vbn VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
+* 1u/1.5u main and 7.5u/11.25u starve devices, about the ring's current density, so the
+*   inverter follows the trimmed bin. At 6.5u/9.75u the second p sample at ss_cold came 3.6 ps
+*   inside p's next change less a 65 ps aperture (make zones, schematic).
+XPS h vbp VDDA VDDA sg13_lv_pmos w=11.25u l=0.13u ng=3
+XNS t vbn VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
 XP m a h VDDA sg13_lv_pmos w=1.5u l=0.13u
 XN m a t VSS sg13_lv_nmos w=1u l=0.13u
 XWM m VSS cparasitic c=1f

@@ -9,8 +9,8 @@
 * of stage 0 then sit at their rails, so the first edge comes one stage delay after en.
 
 * sizes (design/sweep.py, design/stage.csv, doc/notes/ring_speed.md)
-* XPM 7.5u, XNM 5u: main inverter, 51.5 ps unstarved at ss 1.08 V -20 C and 52.0 ps at 85 C
-*   with the real loads in the first sizing; 4u gave 55 ps, 6u gains 1 ps for 20% more power
+* XPM 7.5u, XNM 5u: main inverter, 54.0 ps unstarved at ss 1.08 V -20 C and 54.4 ps at 85 C
+*   with the real loads; 4u gives 57.1 ps, 6u gains 1.2 ps for 20% more ring power
 * XPS 45u, XNS 30u: shared starve pair, six times the main NMOS, so the unstarved stack is
 *   within 2 ps of nine times and the starve devices run at low overdrive
 * XPG 30u, XNG 20u: stage 0 gating on the rail side of the main device, four times the main

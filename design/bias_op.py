@@ -25,7 +25,7 @@ STOP_NS = 4.0
 
 
 def probe(path, kind, field):
-    return f"@{kind}.{path}.nsg13_lv_{kind}mos[{field}]"
+    return f"@n.{path}.nsg13_lv_{kind}mos[{field}]"
 
 
 def deck(corner, itrim_ua, folder):

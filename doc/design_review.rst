@@ -2,10 +2,13 @@ Design review
 =============
 
 The findings below come from a review of the plan before any circuit was built, from a second
-reading of the plan, and from building the first cut. Each row gives the failing case, how serious
-it is, what was done about it and the test or run that covers it. A covering run marked *pending*
-is not built yet and stands in ``signoff/pending``. Every figure here comes from a schematic
-simulation by the bench or deck named in its row.
+reading of the plan, from building the first cut, from a third reading of the plan after the first
+cut (R12 to R18), from a fresh review of the changed ring (C1 to C9) and from building the second
+cut. Each row gives the failing case, how serious it is, what was done about it and the test or
+run that covers it. A covering run marked *pending* is not built yet and stands in
+``signoff/pending``. Unless a row says otherwise, every figure comes from a schematic simulation
+by the bench or deck named in its row. Rows B1, B2, B4 and B6 describe the first cut; the second
+cut replaced the circuits they name, as R12 to R17 record.
 
 Findings on the plan
 --------------------
@@ -202,3 +205,209 @@ Findings while building
      - serious
      - done waits for both later samples (doc/notes/done_before_sample1.md).
      - ``logic`` sweep.
+
+Findings of the third reading, after the first cut
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - Starve, enable and main devices in series gave a 64 ps unstarved stage at ss_cold, so the
+       trim topped out at 95.7 ps an LSB.
+     - serious
+     - Stages 1 to 3 are two-device stacks and only stage 0 is gated (doc/notes/ring_speed.md,
+       fifth design). The stage table gives 54.0 ps at ss 1.08 V -20 C and 54.4 ps at 85 C
+       unstarved with the real loads, so the 52 ps budget is missed by 2.4 ps, but the LSB is
+       reached at ss_cold with ITRIM inside its range.
+     - ``design/stage.csv`` (``python3 design/sweep.py stage``); ``lsb_trim`` and ``tdc`` at
+       ss_cold.
+   * - R13
+     - At 55 ps unstarved the slow end needs 14 times the current of the fast end, and the bias
+       leaves saturation.
+     - serious
+     - Typical ITRIM 20 uA, range 4 to 100 uA (0.2 to 5 times). The ring needs 6.2, 16.3 and
+       57.1 uA at ff_hot, tt and ss_cold (``ring_start``), so typical sits at their geometric
+       centre (18.7 uA) within 7%. At 100 uA the pin sits at 0.617 V at ss_cold, which leaves a
+       trim DAC 0.46 V. The listing at both ends of the range (doc/bias_operating_points.md) shows
+       every bias device saturated at 4 uA and at 100 uA, except the vbn mirror XPM at ss_cold
+       100 uA (9 mV into triode, XNM 16 mV clear). The starve devices are saturated at 4 uA but
+       in triode at their peak current at 100 uA at every corner, because the stage is then
+       nearly unstarved. That part of the fix is missed: it would need an unstarved stage well
+       below 52 ps, which R12 does not reach.
+     - ``lsb_trim`` at every corner; ``make bias-op``; ``make crossings``.
+   * - R14
+     - d_p reached 208 ps at ss_cold, T1 came from a fixed delay and T2's added delay from a kit
+       delay cell that spreads 86 to 207 ps.
+     - serious
+     - p's zone is now f = 0 to 4, which holds for d_p of 65 to 247 ps. T1 is the replica
+       prescaler's d_p plus a delay starved from vbn and vbp (X1 = 86, 114 and 77 ps at tt,
+       ss_cold and ff_hot, edge_gate deck). The prescaler's first stage is wider, so d_p is 102,
+       161 and 73 ps (prescaler deck). T2 is the VDDD replica of the counter clock path alone, see
+       B10. The margins at the logic's inputs are in the zone table below.
+     - ``make zones``; ``logic`` sweep with d_p 70 to 240 ps, T1 - d_p of 70 and 115 ps and
+       T2 - D of 65 and 185 ps; ``tdc`` interval 7 late in N's position 11.
+   * - R15
+     - The STOP path exceeded the START path by about 734 ps at tt, so one alignment could not
+       hold the range from START at every corner.
+     - serious
+     - The strobe flop's D takes START itself while armed, the STOP clock has one delay cell and
+       two starved delays for setup, and the enable path has a matching delay cell. A STOP at
+       START then codes between 0 and 4 with ALIGN = 3 (see the README's results).
+     - ``tdc`` at every corner (``stop_at_start_code``, ``range_from_start_ns``).
+   * - R16
+     - The first edge at ss_cold was 277 ps, most of it outside stage 0.
+     - serious
+     - ``ring_start`` prints the parts (en to stage 0 switching, stage 0, phase buffer). The
+       phase buffers are larger and skewed for a rising phase.
+     - ``ring_start`` at every corner.
+   * - R17
+     - Stage 0's gating adds delay to one edge of each output, a systematic skew that mismatch
+       draws do not show.
+     - serious
+     - Gating devices four times the main width on the rail side, the gated main devices 30%
+       wider, and diffusion dummies on stages 1 to 3. At the trimmed current stage 0's gated bin
+       (ph3 to ph4) is -3.9, +0.9 and -4.5 ps off the mean and its ungated bin (ph7 to ph0)
+       -3.0, +0.5 and -1.4 ps at tt, ss_cold and ff_hot (``ring_start`` waveforms, schematic).
+       The 1.25 ps budget is met at ss_cold only. The residual skews are the model's parameters.
+       The planted circuit fault now swaps the new ring's kick compensation.
+     - ``ring_start``; the model (*pending*); the fault run in CI.
+   * - R18
+     - The stretch rows had no pending entry, and a test case held a machine path.
+     - minor
+     - Both repaired.
+     - CI's pending list; ``tests/cases/logic/sweep_pass.log``.
+
+Review of the changed ring
+--------------------------
+
+One reviewer read only the specification and the changed plan, and worked the cases below by
+hand and with small decks of its own. The decks used sizes that the plan does not give, so their
+figures are the reviewer's, not the design's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A loaded two-device ring in the reviewer's deck ran 73 ps unstarved at ss, not 52 ps.
+     - serious
+     - The stage table on the complete loaded ring (comparators, prescaler, buffers, keepers,
+       holds, wire loads) gives 54.0 ps at 5u/7.5u (R12). The ring is trimmed to 62.5 ps at
+       ss_cold within the ITRIM range.
+     - ``design/stage.csv``; ``lsb_trim`` at ss_cold.
+   * - C2
+     - T2 built from the clock buffer and flop replica alone leaves out d_p, 40 ps short at ss.
+     - serious
+     - Not a fault of this design: the replica chain starts from a copy of the prescaler clocked
+       by sample0, so T2 carries d_p.
+     - ``make zones``.
+   * - C3
+     - Near the slow end the bias mirror enters triode and the ITRIM pin leaves a trim DAC
+       0.13 V.
+     - serious
+     - Starve devices six times the main width at low overdrive, bias diodes 2/15 of them, and
+       the ITRIM mirror at 0.26 um. The listing at both ends of the range gives the pin voltage
+       and every device's saturation margin.
+     - doc/bias_operating_points.md (``make bias-op``).
+   * - C4
+     - With a fixed T1, a five-bin zone for p has no valid T1.
+     - serious
+     - T1 follows d_p through the replica prescaler, so only X = T1 - d_p must lie in 65 to
+       122.5 ps, which the starved delay gives at every corner.
+     - ``make zones``; edge_gate deck.
+   * - C5
+     - The budget left out the en_b path and the later of the two gated edges.
+     - serious
+     - en and en_b come from matched delay cells and buf_4 cells. ``ring_start`` prints ph0's
+       first fall (the NMOS-gated edge) beside the first edge.
+     - ``ring_start``.
+   * - C6
+     - A 250 ps excess at tt grows to about 316 ps at ss and leaves 15.68 ns from START.
+     - minor
+     - The excess is now mostly starved delay, which follows the trimmed bin, so it spreads less.
+     - ``tdc`` (``range_from_start_ns``).
+   * - C7
+     - Comparators 0 and 4 see the ungated and gated pairs, and one sizing cannot match both.
+     - minor
+     - Both stage 0 bins are recorded separately (R17) for the model.
+     - ``ring_start``; the model (*pending*).
+   * - C8
+     - The feedback wire of a one-row ring loads stage 3 only.
+     - minor
+     - Every stage-to-stage link is drawn to the same length (doc/notes/ring_layout.md).
+     - extraction of tdc_ring.
+   * - C9
+     - The power table still carried 0.6 mW for the ring.
+     - minor
+     - The ring and its buffers draw 2.13 mW at tt (``ring_start``, schematic), so the margin in
+       the 3 mW budget is small; the README gives the measured total.
+     - ``power``.
+
+Findings while building the second cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B7
+     - Keepers on the rails out-pulled the starved main devices at ff_hot and low ITRIM, and the
+       ring ran irregularly; at 0.15u the bins paired up at 10 and 80 ps.
+     - serious
+     - Keepers at a fifth of the main devices, with their sources on the shared starved nodes.
+     - ``ring_start``.
+   * - B8
+     - With the ring at rest ph0 is high, so the prescaler's dynamic node b floated and p came up
+       at 1. Every code was one ring period high, and at ss_cold the long conversions lost it.
+     - serious
+     - A PMOS holds b high while en is low.
+     - ``tdc`` at every corner.
+   * - B9
+     - A STOP at START met the strobe flop inside its setup time at ss_cold, and the strobe came
+       290 ps late.
+     - serious
+     - More delay in the STOP clock (two starved delays), with the matching cell delay in the
+       enable path.
+     - edge_gate deck with ``--at tstop``; ``tdc`` offset conversions.
+   * - B10
+     - sample0 came 88 ps after the comparators' strobe at tt, and with a starved delay after the
+       counter replica a stop at N's position 11 read the next N (16 codes high).
+     - serious
+     - sample0 is taken from the strobe flop beside the strobe buffer, and T2 is the replica alone.
+     - ``tdc`` interval 7; ``make zones``.
+   * - B11
+     - The skewed phase buffers stretched the phases' high half, and ph0 was low for only 125 ps
+       at ss_cold, too short for the prescaler's first stage.
+     - serious
+     - A milder skew (ph0 low for 189 ps at ss_cold) and a prescaler whose first stage lifts its
+       node within 130 ps there (prescaler deck with ``thigh``).
+     - ``ring_start``; prescaler deck.
+   * - B12
+     - The first layout drew every link as a 56 um shielded hairpin, 24 fF a ring node, and the
+       extracted ring reached only 80.2 ps an LSB at ss_cold.
+     - serious
+     - A compact floorplan with short links (doc/notes/ring_layout.md).
+     - ``ring_lsb`` on the extracted ring.
+   * - B13
+     - With p's zone starting at f = 0, a single bubble that tied rotations 7 and 0 picked the
+       second p sample for a stop in bin 7, taken inside p's change.
+     - minor
+     - A tie between neighbours goes to the earlier rotation, 7 before 0 included.
+     - ``logic`` sweep (single bubbles).

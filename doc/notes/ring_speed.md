@@ -126,10 +126,12 @@ After four attempts on the three-device stack we changed the stage itself. Stage
 
 | Corner | Unstarved stage, 5u/7.5u main devices |
 |---|---|
-| ss 1.08 V -20 C | 51.5 ps |
-| ss 1.08 V 85 C | 52.0 ps |
+| ss 1.08 V -20 C | 54.0 ps |
+| ss 1.08 V 85 C | 54.4 ps |
+| tt | 35.0 ps |
+| ff_hot | 25.4 ps |
 
-These two figures come from the first sizing of this ring (keepers on the rails, 0.6u/0.9u and 2u/3u buffers), before the changes listed below added load.
+The first sizing of this ring (keepers on the rails, 0.6u/0.9u and 2u/3u buffers) gave 51.5 and 52.0 ps at ss. The changes listed below added load, so the 52 ps budget is missed by 2.4 ps. The trim still reaches 62.5 ps at ss_cold, with ITRIM at about 60 uA against the 100 uA top of its range.
 
 ## What failed on the way
 
