@@ -15,8 +15,8 @@ from homingtimer import ring  # noqa: E402
 
 UNSTARVED_LIMIT_PS = 52.0
 MAIN_NMOS_UM = 5.0
-DIODE_SHARE = 2 / 15      # bias diodes against the starve devices
-ITRIM_GAIN = 4            # ITRIM into the vbp diode
+DIODE_SHARE = 1 / 5       # bias diodes against the starve devices
+ITRIM_GAIN = 6            # ITRIM into the vbp diode
 
 
 def read_table(path):

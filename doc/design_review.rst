@@ -232,15 +232,13 @@ Findings of the third reading, after the first cut
      - At 55 ps unstarved the slow end needs 14 times the current of the fast end, and the bias
        leaves saturation.
      - serious
-     - Typical ITRIM 20 uA, range 4 to 100 uA (0.2 to 5 times). The ring needs 6.2, 16.3 and
-       57.1 uA at ff_hot, tt and ss_cold (``ring_start``), so typical sits at their geometric
-       centre (18.7 uA) within 7%. At 100 uA the pin sits at 0.617 V at ss_cold, which leaves a
-       trim DAC 0.46 V. The listing at both ends of the range (doc/bias_operating_points.md) shows
-       every bias device saturated at 4 uA and at 100 uA, except the vbn mirror XPM at ss_cold
-       100 uA (9 mV into triode, XNM 16 mV clear). The starve devices are saturated at 4 uA but
-       in triode at their peak current at 100 uA at every corner, because the stage is then
-       nearly unstarved. That part of the fix is missed: it would need an unstarved stage well
-       below 52 ps, which R12 does not reach.
+     - Typical ITRIM 16 uA, range 3.2 to 80 uA (0.2 to 5 times). The extracted ring needs 4.3,
+       13.9 and 51.8 uA at ff_hot, tt and ss_cold (``ring_start``), and the schematic ring 9.6 uA
+       at ff 1.32 V -20 C and 56.2 uA at ss 1.08 V 85 C (``lsb_trim`` at those crossings), so the
+       span is 4.3 to 56.2 uA. It lies inside the range with 10% to spare at both ends, and typical
+       is within 3% of its geometric centre (15.5 uA). The pin's voltage and every device's
+       saturation margin at both ends of the range are listed in doc/bias_operating_points.md
+       (see C3 for what they show).
      - ``lsb_trim`` at every corner; ``make bias-op``; ``make crossings``.
    * - R14
      - d_p reached 208 ps at ss_cold, T1 came from a fixed delay and T2's added delay from a kit
@@ -317,9 +315,14 @@ figures are the reviewer's, not the design's.
      - Near the slow end the bias mirror enters triode and the ITRIM pin leaves a trim DAC
        0.13 V.
      - serious
-     - Starve devices six times the main width at low overdrive, bias diodes 2/15 of them, and
-       the ITRIM mirror at 0.26 um. The listing at both ends of the range gives the pin voltage
-       and every device's saturation margin.
+     - Starve devices six times the main width, bias diodes a fifth of them, and the ITRIM
+       mirror at 0.26 um. At the top of the range (80 uA) the pin sits at 0.594 V at ss_cold,
+       which leaves a trim DAC 0.49 V. Every bias device is saturated at both ends of the range
+       at every corner, with 42 mV to spare at the least (the vbn mirror XPM at ss_cold, 80 uA).
+       The starve devices are saturated at 3.2 uA, but at 80 uA they are in triode at their peak
+       current at every corner, because the stage is then nearly unstarved. That part is missed
+       and stays open: keeping them saturated at the slow end would need an unstarved stage well
+       below 52 ps (R12).
      - doc/bias_operating_points.md (``make bias-op``).
    * - C4
      - With a fixed T1, a five-bin zone for p has no valid T1.
@@ -346,8 +349,10 @@ figures are the reviewer's, not the design's.
    * - C8
      - The feedback wire of a one-row ring loads stage 3 only.
      - minor
-     - Every stage-to-stage link is drawn to the same length (doc/notes/ring_layout.md).
-     - extraction of tdc_ring.
+     - The stages sit in the folded order 0, 1, 3, 2 at an 8.7 um pitch, so the feedback links
+       are 20.5 and 22 um against 13 to 22.75 um for the others, and short links get a tail.
+       The eight ring nodes carry 5.33 to 6.16 fF of extracted wiring (doc/notes/ring_layout.md).
+     - extraction of tdc_ring (``signoff extract signoff/tdc_ring.toml tdc_ring``).
    * - C9
      - The power table still carried 0.6 mW for the ring.
      - minor
@@ -411,3 +416,65 @@ Findings while building the second cut
      - minor
      - A tie between neighbours goes to the earlier rotation, 7 before 0 included.
      - ``logic`` sweep (single bubbles).
+
+Double-sampling margins
+-----------------------
+
+The margins below are read at the logic's inputs in one whole-TDC conversion a corner
+(``make zones``, design/zones.py, schematic, stop late in N's position 11). d_p and D run from the
+ph0 rise to the change of p and N as the logic sees them, and T1, T2 and the first sample's lag
+from the comparators' strobe, so the sample buffers and bridges are included. Each margin is the
+zone equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and
+N's zone x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_p (ps)
+     - D (ps)
+     - First sample lag (ps)
+     - T1 (ps)
+     - T2 (ps)
+     - p, second sample (ps)
+     - N, second sample (ps)
+     - p, first sample (ps)
+     - N, first sample (ps)
+   * - tt
+     - 145.3
+     - 340.1
+     - 50.4
+     - 243.3
+     - 426.4
+     - +33.0 / +24.5
+     - +21.3 / +98.7
+     - +152.6 / +29.9
+     - +395.3 / +224.7
+   * - ss_cold
+     - 230.7
+     - 556.3
+     - 79.6
+     - 355.4
+     - 694.4
+     - +59.7 / -2.2
+     - +73.2 / +46.9
+     - +96.4 / +86.1
+     - +208.3 / +411.7
+   * - ff_hot
+     - 107.7
+     - 236.8
+     - 36.3
+     - 188.8
+     - 295.0
+     - +16.1 / +41.5
+     - -6.8 / +126.8
+     - +176.1 / +6.4
+     - +484.6 / +135.4
+
+Each pair is the slack after the change and before the next one. Two figures miss the full
+aperture: p's second sample at ss_cold comes 2.2 ps too close to p's next change, and N's second
+sample at ff_hot 6.8 ps too close to N's change. The 65 ps aperture is the slow Liberty setup plus
+hold, and each side of a sample needs only its own part of it, so both cases keep some slack; the
+RTL sweep, which models ±32.5 ps around each change, and the tdc bench at every corner pass.
+The first sample lags the comparators by the sample buffer and its bridge (36 to 80 ps), which is
+what leaves these two margins thin.

@@ -11,7 +11,7 @@ from homingtimer import spice
 
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
-TYPICAL_ITRIM_UA = 20.0
+TYPICAL_ITRIM_UA = 16.0
 ITRIM_RANGE = (0.2, 5.0)
 ANALOG = Path(__file__).resolve().parents[1] / "analog"
 LOADS = ["tdc_bias", "tdc_comparator", "tdc_prescaler"]

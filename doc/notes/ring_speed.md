@@ -131,7 +131,7 @@ After four attempts on the three-device stack we changed the stage itself. Stage
 | tt | 35.0 ps |
 | ff_hot | 25.4 ps |
 
-The first sizing of this ring (keepers on the rails, 0.6u/0.9u and 2u/3u buffers) gave 51.5 and 52.0 ps at ss. The changes listed below added load, so the 52 ps budget is missed by 2.4 ps. The trim still reaches 62.5 ps at ss_cold, with ITRIM at about 60 uA against the 100 uA top of its range.
+The first sizing of this ring (keepers on the rails, 0.6u/0.9u and 2u/3u buffers) gave 51.5 and 52.0 ps at ss. The changes listed below added load, so the 52 ps budget is missed by 2.4 ps. The trim still reaches 62.5 ps at ss_cold, with ITRIM at about 52 uA (extracted ring) against the 80 uA top of its range.
 
 ## What failed on the way
 
