@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Block benches at the crossing corners and the tdc bench at split supplies, with their table."""
 
+import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -18,6 +20,7 @@ CONFIG = "benches/crossings.toml"
 LIMITS = ROOT / "signoff" / "homingtimer.limits.toml"
 BUILD = ROOT / "build" / "crossings"
 TREE = BUILD / "tree"
+RECORD = BUILD / "run.json"
 FROZEN = ["analog", "benches", "homingtimer"]
 COSIM = Path("build") / "logic" / "homingtimer_cosim.so"
 TABLE = ROOT / "design" / "crossings.csv"
@@ -221,7 +224,11 @@ def freeze():
     return text
 
 
-def simulate(benches, corners, out, cores, at=None):
+def simulate(benches, corners, out, cores, at=None, reuse=False):
+    """signoff's printed output of one run folder, from a new run or, with reuse, the last one."""
+    if reuse:
+        log = out / "signoff.log"
+        return log.read_text() if log.exists() else ""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
                "-j", str(cores), "--out", str(out)]
     if at:
@@ -243,11 +250,11 @@ def bench_command(bench, corner, at=None):
     return command + (f" --at {at}" if at else "")
 
 
-def run_all():
+def run_all(reuse=False):
     runs = []
 
     out = BUILD / "blocks"
-    output = simulate(BLOCK_BENCHES, CROSSINGS, out, CORES)
+    output = simulate(BLOCK_BENCHES, CROSSINGS, out, CORES, reuse=reuse)
     for corner in CROSSINGS:
         for bench in BLOCK_BENCHES:
             runs.append(collect(out, output, bench, corner, bench_command(bench, corner)))
@@ -261,12 +268,12 @@ def run_all():
             continue
         at = f"itrim={trim.figures['itrim_ua']:.4f}u"
         out = BUILD / f"edge_gate_{corner}"
-        output = simulate(["edge_gate"], [corner], out, 1, at=at)
+        output = simulate(["edge_gate"], [corner], out, 1, at=at, reuse=reuse)
         runs.append(collect(out, output, "edge_gate", corner, bench_command("edge_gate", corner, at)))
 
     # one tdc bench at a time, each with its own four workers
     out = BUILD / "tdc"
-    output = simulate(["tdc"], SPLITS, out, 1)
+    output = simulate(["tdc"], SPLITS, out, 1, reuse=reuse)
     for corner in SPLITS:
         runs.append(collect(out, output, "tdc", corner, bench_command("tdc", corner)))
     return runs
@@ -354,13 +361,13 @@ def generated_section(runs, limits, source, cpu_seconds, elapsed_seconds):
     lines.append("")
 
     spans = []
-    for bench, where in (("lsb_trim", "over the five crossings (lsb_trim)"),
-                         ("tdc", "over the four supply splits (the tdc bench's own 0.1 % trim)")):
+    for bench, lead in (("lsb_trim", "Over the five crossings (lsb_trim) ITRIM runs"),
+                        ("tdc", "Over the four supply splits (the tdc bench's own 0.1 % trim) it runs")):
         span = itrim_span(runs, bench)
         if span:
             (low, low_corner), (high, high_corner) = span
-            spans.append(f"ITRIM runs from {number(low)} uA at {low_corner} to {number(high)} uA "
-                         f"at {high_corner} {where}.")
+            spans.append(f"{lead} from {number(low)} uA at {low_corner} to {number(high)} uA "
+                         f"at {high_corner}.")
     unreached = [run.corner for run in runs if run.bench == "lsb_trim" and "lsb_ps" in run.figures
                  and judge(run.figures["lsb_ps"], limits[("lsb_trim", "lsb_ps")]) > 0]
     if unreached:
@@ -401,19 +408,29 @@ def write_note(section, path=NOTE):
     path.write_text(text)
 
 
-def main():
-    start = time.monotonic()
-    limit_cores()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Crossing-corner runs and their tables.")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the run folders of the last run again instead of simulating")
+    args = parser.parse_args(argv)
     limits = read_limits()
-    source = freeze()
-    print(f"crossings: circuits and benches of {source}", flush=True)
-    runs = run_all()
 
-    rows = table_rows(runs, limits)
-    write_csv(rows, source)
-    children = os.times()
-    cpu = children.children_user + children.children_system
-    elapsed = time.monotonic() - start
+    if args.reuse:
+        record = json.loads(RECORD.read_text())
+        runs = run_all(reuse=True)
+    else:
+        start = time.monotonic()
+        limit_cores()
+        source = freeze()
+        print(f"crossings: circuits and benches of {source}", flush=True)
+        runs = run_all()
+        children = os.times()
+        record = {"source": source, "cpu_s": children.children_user + children.children_system,
+                  "elapsed_s": time.monotonic() - start}
+        RECORD.write_text(json.dumps(record, indent=1) + "\n")
+    source, cpu, elapsed = record["source"], record["cpu_s"], record["elapsed_s"]
+
+    write_csv(table_rows(runs, limits), source)
     write_note(generated_section(runs, limits, source, cpu, elapsed))
 
     for run, name, value, limit, by in misses(runs, limits):

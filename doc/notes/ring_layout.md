@@ -90,7 +90,7 @@ and 2 lie 0, 1.5 and 3 um beyond the output drain track of their side.
 | ph0 | 2.11 fF | | | same, ph0 has no clock load |
 | p0, n0 | 15.65, 14.47 fF | | | same, stage 0 also has x0 and y0 |
 | p1 to p3, n1 to n3 | 10.46 to 10.92, 8.86 to 10.41 fF | | | same |
-| whole cell | 206.8 fF | | | extraction, tdc_ring.wiring_fF of `signoff run signoff/tdc_ring.toml --only drc,lvs,pex -j 2` |
+| whole cell | 207.3 fF | | | extraction, tdc_ring.wiring_fF of `signoff run signoff/tdc_ring.toml --only drc,lvs,pex -j 2` |
 
 Each figure is the sum of the capacitors on that net in build/extracted/tdc_ring.spice. In the same
 extraction the eight ring nodes carry 5.33 to 6.16 fF, 5.75 fF on average, and lie within 0.83 fF
@@ -143,7 +143,7 @@ Ports are labelled in the top cell with the kit's text purpose (datatype 25) and
 | DRC | clean in the kit's KLayout decks | `signoff run signoff/tdc_ring.toml --only drc,lvs,pex -j 2` |
 | LVS | 112 devices and 14 ports match | same run |
 | extracted net names | a0 to a3 and b0 to b3 kept | `signoff extract signoff/tdc_ring.toml tdc_ring` |
-| ring_lsb | 62.62 ps at tt (ITRIM 13.83 uA), 62.57 ps at ss_cold (54.63 uA), 62.42 ps at ff_hot (4.22 uA), against 61.25 to 63.75 ps | `signoff run signoff/tdc_ring.toml -j 2`, on the extraction |
+| ring_lsb | 62.58 ps at tt (ITRIM 13.88 uA), 62.57 ps at ss_cold (54.64 uA), 62.42 ps at ff_hot (4.27 uA), against 61.25 to 63.75 ps | `signoff run signoff/tdc_ring.toml -j 2`, on the extraction |
 | planted fault | tests/faults/ring_layout_swapped_phases.patch swaps ph1 and ph5, and LVS fails | `signoff run signoff/tdc_ring.toml --only lvs -j 2` on a copy of the tree with the patch applied |
 
 ## Failures met
