@@ -245,9 +245,9 @@ Findings of the third reading, after the first cut
        delay cell that spreads 86 to 207 ps.
      - serious
      - p's zone is now f = 0 to 4, which holds for d_p of 65 to 247 ps. T1 is the replica
-       prescaler's d_p plus a delay starved from vbn and vbp (X1 = 86, 114 and 77 ps at tt,
-       ss_cold and ff_hot, edge_gate deck). The prescaler's first stage is wider, so d_p is 102,
-       161 and 73 ps (prescaler deck). T2 is the VDDD replica of the counter clock path alone, see
+       prescaler's d_p plus a delay starved from vbn and vbp (X1 = 92, 109 and 90 ps at tt,
+       ss_cold and ff_hot, edge_gate deck at the extracted ring's trimmed ITRIM). The prescaler's first stage is wider, so d_p is 110,
+       174 and 78 ps (prescaler deck). T2 is the VDDD replica of the counter clock path alone, see
        B10. The margins at the logic's inputs are in the zone table below.
      - ``make zones``; ``logic`` sweep with d_p 70 to 240 ps, T1 - d_p of 70 and 115 ps and
        T2 - D of 65 and 185 ps; ``tdc`` interval 7 late in N's position 11.
@@ -426,6 +426,8 @@ ph0 rise to the change of p and N as the logic sees them, and T1, T2 and the fir
 from the comparators' strobe, so the sample buffers and bridges are included. Each margin is the
 zone equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and
 N's zone x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a change.
+The run was made on the design before the last change of the bias diodes (2/15 to a fifth of the
+starve devices) and of the kick compensation, with the ring from its schematic.
 
 .. list-table::
    :header-rows: 1
