@@ -10,61 +10,79 @@ puts out a binary code on the readout clock. The range is 256 codes, 16 ns or ab
 
 ```
  ITRIM -->[ tdc_bias ]--vbn,vbp-->[ tdc_ring: 4 stages, 8 phase buffers ]--ph[7:0]-->[ 8 x tdc_comparator ]--q[7:0]--+
-                                    ^ en, en_b        | ph0                          ^ strobe     ^ chop              |
+                   |                ^ en, en_b        | ph0                          ^ strobe     ^ chop              |
  START -->[ tdc_edge_gate ]---------+                 v                              |            |                   v
- STOP  -->[               ]--strobe-------------------------------------------------+    +--------+--[ homingtimer_logic (d_cosim) ]
+ STOP  -->[  (vbn, vbp)   ]--strobe-------------------------------------------------+    +--------+--[ homingtimer_logic (d_cosim) ]
           [               ]--sample[2:0]------------------------------------------------------------>[ counter, capture, correction  ]--> CODE[7:0], VALID, OVER
           [               ]<--range_end, done--------------------------------------------------------[                                ]<-- RCLK, RST_N, POR_N
                                     [ tdc_prescaler ]--p (1 GHz)------------------------------------>[                                ]
 ```
 
+Stages 1 to 3 of the ring are two-device stacks, a starve device shared by the stage's two outputs
+and the main inverter. Only stage 0 is gated: with en low it holds its outputs at the rest state
+against its inputs, so the ring draws no current and the first edge comes one stage delay after
+en. The edge gate takes its second-sample delays partly from the ring's bias, so they follow the
+trimmed bin.
+
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a fresh clone of commit 278ac6e, which ends
-in `signoff run signoff/homingtimer.toml`), with every block simulated from its schematic (no
-layout is drawn yet) and the logic in d_cosim. Its verdict was SIGNOFF OPEN: every failing item
-stands in `signoff/pending`.
+The figures below come from the CI run of commit 3fd14f1 (`.ci/run` on a fresh clone, which runs
+`signoff run` on both configurations). The ring is simulated from its extracted layout (C only)
+and the other blocks from their schematics, with the logic in d_cosim. That run ended SIGNOFF FAIL
+for signoff/homingtimer.toml, so .ci/run stopped before signoff/tdc_ring.toml. It failed on
+tdc_codes at ff_hot, which was not yet pending, and on two pending rows under stretch rows, which
+signoff refuses. Both were mended in `signoff/pending` only, so the next run should end SIGNOFF
+OPEN; that was not run here. signoff/tdc_ring.toml was run on its own in the work tree (see the
+ring_lsb row). The open items are tdc_codes at ff_hot, the model's and the flow's rows and parts,
+which are not built yet, and two misses at crossing corners outside CI; all stand in
+`signoff/pending`.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| tdc_codes_typ | at most 1 LSB | 0 LSB | tt | schematic | met |
-| tdc_codes | at most 1 LSB | 256 LSB (a stop after the range codes instead of OVER) | ss_cold (tt 0, ff_hot 1) | schematic | open at ss_cold |
-| tdc_monotonic | 0 | 0 | every corner | schematic | met |
-| power | at most 3 mW | 2.20 mW (0.47 mW of it a logic estimate) | tt | schematic and Liberty estimate | met |
-| lsb_trim | 61.25 to 63.75 ps | 95.67 ps | ss_cold (tt 62.60, ff_hot 62.43) | schematic, extracted ring required | open at ss_cold |
-| ring_first_edge | at most 200 ps | 277.4 ps | ss_cold (tt 185.0, ff_hot 138.0) | schematic, extracted ring required | open at ss_cold |
-| ring_settling | at most 2 % | 0.59 % | ff_hot | schematic, extracted ring required | met |
+| tdc_codes_typ | at most 1 LSB | 0.35 LSB | tt | extracted ring | met |
+| tdc_codes | at most 1 LSB | 2.35 LSB (the long intervals up to 2 codes low) | ff_hot (tt 0.35, ss_cold 0.35) | extracted ring | open at ff_hot |
+| tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
+| power | at most 3 mW | 2.79 mW (0.47 mW of it a logic estimate) | tt | extracted ring, Liberty estimate | met |
+| lsb_trim | 61.25 to 63.75 ps | 62.43 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
+| ring_lsb | 61.25 to 63.75 ps | 62.43 to 62.59 ps | ss_cold 62.59 | extracted ring (`signoff run signoff/tdc_ring.toml` in the work tree on commit 3fd14f1, SIGNOFF PASS) | met |
+| ring_first_edge | at most 200 ps | 190.2 ps | ss_cold (tt 178.5, ff_hot 171.2) | extracted ring | met |
+| ring_settling | at most 2 % | 1.66 % | ff_hot (tt 0.54, ss_cold 0.04) | extracted ring | met |
 | comp_residue | sigma at most 5 ps | 2.13 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
 | dnl, inl, model_lsb | 0.4 LSB, 1 LSB, 3 % | not built | | model | open |
 | jitter, dnl_stretch (stretch) | 0.15 LSB, 0.25 LSB | not built | | model | printed only |
 | logic_bench | 0 failures | 0 of 10,380 conversions | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow | open |
+| tdc_ring drc, lvs | zero errors, match | clean, 112 devices match | | drawn layout | met |
 
-![CODE against interval at the three corners](doc/tdc_transfer.png)
-
-The plot is drawn by `make plots` (doc/plot_transfer.py) from the tdc bench's logs of that run.
-The ring reaches a 62.5 ps LSB with ITRIM at 25.6 uA at tt (1.7 times the 15 uA typical) and
-10.1 uA at ff_hot (0.68 times). At ss_cold (ss, 1.08 V, -20 C) even the unstarved stage is 64 ps,
-so the LSB cannot be trimmed there and every ss_cold conversion codes too low. The start offset is
--797 ps at tt and -703 ps at ff_hot, so a STOP at START codes 12 and 11, and intervals above about
-15.2 ns read OVER (doc/design_review.rst, B6).
+The crossing corners (ss and ff at the other supply and temperature ends, sf, fs, and VDDA and
+VDDD at opposite extremes) were run once outside CI on the schematic, on the design just before
+the last bias and compensation changes (doc/crossings.md). Two figures miss there: the first edge
+at ss 1.08 V 85 C (202.9 ps) and the code error with VDDA at 1.32 V and VDDD at 1.08 V (1.35 LSB,
+the longest intervals one code low). The design review (doc/design_review.rst) lists the budgets
+that the second cut misses: the unstarved stage is 54.0 ps at ss 1.08 V against 52 ps, stage 0's
+bins are up to 4.5 ps off the mean against 1.25 ps, the starve devices leave saturation at the top
+of the ITRIM range, and two double-sampling margins fall 2.2 and 6.8 ps short of the full 65 ps
+aperture.
 
 ## Key parameters
 
-Schematic, from the same CI run except the prescaler's d_p, which comes from `make blocks`; min
-and max are over tt, ss_cold and ff_hot.
+From the same CI run (extracted ring, other blocks schematic) except where a row names another
+run; min and max are over tt, ss_cold and ff_hot.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| LSB after trim | 62.43 (ff_hot) | 62.60 | 95.67 (ss_cold, trim out of range) | ps |
-| ITRIM for a 62.5 ps LSB | 10.1 (ff_hot) | 25.6 | above 30 (ss_cold) | uA |
-| ITRIM range (0.5 to 2 times typical) | 7.5 | 15 | 30 | uA |
-| Start offset (interval at the lower edge of code 0) | -828 (ss_cold) | -797 | -703 (ff_hot) | ps |
-| First ring edge after en | 138 (ff_hot) | 185 | 277 (ss_cold) | ps |
-| Power, full-range conversion, logic estimate included | 1.50 (ss_cold) | 2.20 | 2.43 (ff_hot) | mW |
-| Comparator residue sigma, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
-| Prescaler d_p (`make blocks`) | 82 (ff_hot) | 118 | 208 (ss_cold) | ps |
+| LSB after trim (lsb_trim) | 62.43 (ff_hot) | 62.52 | 62.59 (ss_cold) | ps |
+| ITRIM for a 62.5 ps LSB (lsb_trim) | 4.27 (ff_hot) | 13.9 | 54.6 (ss_cold) | uA |
+| ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
+| STOP at START code (tdc) | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB |
+| Range from START before OVER (tdc) | 15.73 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns |
+| First ring edge after en (ring_start) | 171.2 (ff_hot) | 178.5 | 190.2 (ss_cold) | ps |
+| Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
+| Power, full-range conversion, logic estimate included (tdc) | 2.66 (ss_cold) | 2.79 | 3.18 (ff_hot, the row holds at tt only) | mW |
+| Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
+| Prescaler d_p (`make blocks`, schematic) | 77.7 (ff_hot) | 109.7 | 174.5 (ss_cold) | ps |
+| Ring and buffers area (drawn layout) | | 1427.5 | | um2 |
 
 CODE, VALID and OVER are loaded on the third RCLK rising edge after the last sample has passed a
 two-register synchroniser, so at most four RCLK periods after the stop plus about 2 ns.
@@ -74,9 +92,9 @@ two-register synchroniser, so at most four RCLK periods after the stop plus abou
 | Port | Direction | Supply | Description |
 |---|---|---|---|
 | VDDA | supply | 1.2 V (1.08 to 1.32) | bias, ring, phase buffers, comparators, edge gate, prescaler |
-| VDDD | supply | 1.2 V (1.08 to 1.32) | logic, the standard cells between logic and analog nets, the T2 replica in the edge gate |
+| VDDD | supply | 1.2 V (1.08 to 1.32) | logic, the standard cells between logic and analog nets, the counter-clock replica in the edge gate |
 | VSS | ground | | common ground |
-| ITRIM | input | VDDA | control current sunk into the bias diode, 0.5 to 2 times its typical value (typical in `homingtimer/ring.py`) |
+| ITRIM | input | VDDA | control current sunk into the bias diode, 3.2 to 80 uA (0.2 to 5 times the 16 uA typical); the pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C |
 | START | input | VDDA | rising edge enables the ring once RST_N has risen |
 | STOP | input | VDDA | the first rising edge after START is converted; edges before START, a level held across START and later edges are ignored |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
@@ -90,93 +108,82 @@ The top netlist `analog/homingtimer.spice` expects the deck to define `.param dc
 flop's clock-to-output delay at the corner) and the model `homingtimer_cosim_model`, a d_cosim of
 `build/logic/homingtimer_cosim.so` with `delay=10p`; `benches/tdc.py` shows both.
 
-## Getting started
-
-On a fresh machine of this project's kind (ngspice, Verilator, Icarus, Yosys, `signoff` and the
-IHP SG13G2 kit under `PDK_ROOT`), the main job, eight intervals converted on transistors at
-typical and printed as a table of interval against code:
-
-    make setup typical
-
-It takes about five minutes on 8 cores. On commit f4e7dbd it printed (schematic, tt):
-
-| transient | interval (ns) | code | VALID | OVER |
-|---|---|---|---|---|
-| offset_a | 0.0000 | 12 | 1 | 0 |
-| offset_b | 0.0312 | 13 | 1 | 0 |
-| interval_0 | 0.2344 | 16 | 1 | 0 |
-| interval_1 | 2.0469 | 45 | 1 | 0 |
-| interval_2 | 3.8594 | 74 | 1 | 0 |
-| interval_3 | 5.6719 | 103 | 1 | 0 |
-| interval_4 | 7.4844 | 132 | 1 | 0 |
-| interval_5 | 9.2969 | 161 | 1 | 0 |
-| interval_6 | 11.1094 | 190 | 1 | 0 |
-| interval_7 | 12.9219 | 219 | 1 | 0 |
-| after_range | 16.5000 | 255 | 0 | 1 |
-
-The two offset transients fix the start offset, and the intervals are then placed at the centres
-of codes 16 + 29 k. The tests:
-
-    make setup test
-
-`make test` is the project's test command; `.ci/run` calls it and then runs the whole sign-off.
-
-## Sign-off
-
-The project needs `signoff`, the sign-off tool installed on the machine. `signoff run
-signoff/homingtimer.toml` runs every bench at the corners tt, ss_cold and ff_hot (with mismatch
-where a row asks for it) and holds each figure to the specification. Its last line decides: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in `signoff/pending`,
-which CI prints and which lists each unmet row with its figure, and every part not built yet.
+## Views
 
 | Block | Schematic | Layout | Extraction | DRC | LVS |
 |---|---|---|---|---|---|
+| tdc_ring | analog/tdc_ring.spice | layout/ring.py (`make layout`), 43.5 x 32.8 um, 1427.5 um2 | C only, 207 fF of wiring, simulated in both configurations | clean (kit KLayout deck) | match, 112 devices |
 | tdc_bias | analog/tdc_bias.spice | not drawn | none | none | none |
-| tdc_ring | analog/tdc_ring.spice | not drawn (planned) | none | none | none |
 | tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
 | tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |
 | tdc_prescaler | analog/tdc_prescaler.spice | not drawn | none | none | none |
 | homingtimer_logic | logic/homingtimer_logic.sv | flow not run | none | none | none |
 
+![tdc_ring layout](doc/ring_layout.png)
+
+The layout figures come from `python3 layout/ring.py` and the extraction of `signoff run
+signoff/tdc_ring.toml` (doc/notes/ring_layout.md).
+
+## Getting started
+
+On a fresh machine of this project's kind (ngspice, Verilator, Icarus, Yosys, KLayout, Magic,
+netgen, `signoff` and the IHP SG13G2 kit under `PDK_ROOT`), the main job converts the test
+intervals on transistors at typical, with the ring extracted from its layout, and prints them as a
+table of interval against code:
+
+    make setup typical
+
+The tests:
+
+    make setup test
+
+`make test` is the project's test command; `.ci/run` calls it and then runs the whole sign-off of
+both configurations.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine. Its last line decides:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in
+`signoff/pending`, which CI prints and which lists each unmet row with its figure, and every part
+not built yet. There are two configurations:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/homingtimer.toml | models | the whole TDC on transistors, the ring extracted from its layout and the other blocks from their schematics, the logic in d_cosim |
+| signoff/tdc_ring.toml | analog | the drawn ring: DRC, LVS, extraction and ring_lsb on the extracted ring with the schematic bias, comparators and prescaler as loads |
+
 ## Benches
 
 Each bench prints `name = number` lines. The tdc, lsb_trim, ring_start and logic benches are
 Python commands that simulate through the netlists signoff hands them; comp_residue is a plain
-deck. `make blocks` runs two more decks outside CI: `benches/edge_gate.sp` (enable and strobe
-delays, T1 and T2) and `benches/prescaler.sp` (d_p and division).
+deck. Outside CI, `make blocks` runs the edge gate and prescaler decks, `make zones` the
+double-sampling margins in one whole-TDC conversion a corner, `make bias-op` the bias operating
+points, `make crossings` the crossing corners (doc/crossings.md) and `make residue-sweep` the
+residue against the comparator's latch ratio (doc/residue_sweep.md).
 
 | Bench | What it does | Rows |
 |---|---|---|
-| tdc | trims ITRIM to 0.1 % on the ring alone, measures the counter flop's clock-to-output delay, measures the start offset from two conversions (STOP at START and 31 ps later), then converts codes 16 + 29 k (k = 0 to 7) in alternating chop states and one stop at 16.5 ns, each its own transient with a STOP before START and a second STOP after the first, on four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
-| lsb_trim | searches ITRIM within 0.5 to 2 times typical for a 62.5 ps LSB on the ring loaded by its comparators and prescaler | lsb_trim |
-| ring_start | enables the ring at its trimmed current and measures the first edge, the third-cycle period error and the stage swing | ring_first_edge, ring_settling |
+| tdc | trims ITRIM to 0.1 % on the ring alone, measures the counter flop's clock-to-output delay, measures the start offset from two conversions (STOP at START and 31 ps later), then converts codes 6 + 35 k (k = 0 to 7, the last late in its bin) in alternating chop states and one stop at 16.5 ns, each its own transient with a STOP before START and a second STOP after the first, on four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
+| lsb_trim | searches ITRIM within its range for a 62.5 ps LSB on the ring loaded by its comparators and prescaler | lsb_trim, ring_lsb |
+| ring_start | enables the ring at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing and, with en held low, the rest current | ring_first_edge, ring_settling |
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
 | logic | the self-checking RTL sweep and the reset test in Icarus | logic_bench, logic_reset |
 
-Time of each bench in the same CI run (`make plots` prints it). The command benches report their
-CPU time, simulator runs included. For the comp_residue deck the figure is the summed elapsed time
-of its single-threaded ngspice runs, which sharing eight cores with the other benches inflates.
-
-| Bench | Runs | Time (min) |
-|---|---|---|
-| tdc | 3 corners | 94.4 CPU |
-| comp_residue | 90 (30 seeds a corner) | 91.9 elapsed |
-| lsb_trim | 3 corners | 5.4 CPU |
-| ring_start | 3 corners | 5.2 CPU |
-| logic | 1 | 0.2 CPU |
-
-The whole `signoff run` took 22 minutes on 8 cores (spec 1,222 s, faults 97 s), and `.ci/run`
-as a whole 23.5 minutes.
+In the CI run of commit 3fd14f1 the spec group of signoff/homingtimer.toml took 1,268 s and its
+faults 147 s on 8 cores, about 24 minutes, and `signoff run signoff/tdc_ring.toml` takes about 8
+minutes more, so the two configurations together take about 32 minutes, over the 30-minute aim.
+The tdc bench is the longest: 36 minutes of CPU at ff_hot alone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and the top netlist |
+| layout/ | the gdstk script that draws tdc_ring |
 | logic/ | the SystemVerilog logic, its d_cosim wrapper and RTL testbenches |
-| design/ | the gm/ID and delay sweeps and the sizing script that the block comments cite |
-| benches/ | ngspice decks and command benches |
+| design/ | the sweeps, sizing, zone, bias and crossing scripts and their tables |
+| benches/ | ngspice decks, command benches and the outside-CI configurations |
 | homingtimer/ | Python measurement code shared by the benches |
-| tests/ | pytest tests of that code, with their inputs in tests/cases/ |
-| doc/ | the design review and short notes on design failures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of that code, with their inputs in tests/cases/ and the planted faults |
+| doc/ | the design review, notes on design failures, the layout and crossing notes and the plots |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
