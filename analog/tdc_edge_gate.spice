@@ -59,8 +59,8 @@ xs1dly sample1 p_rep VDDA VSS vbn vbp tdc_starved_delay
 * tree load, flop), T2 = d_p + d_c + the replica's own excess
 * The replica runs about 60 ps behind the counter's clock at tt, and with the sample buffers that
 * already puts T2 - D inside N's 65 to 185 ps window. With a starved delay of 1.5 bins after the
-* flop, and sample0 after the strobe buffer, the second N sample came 289 ps after N's change
-* at tt (tdc, schematic).
+* flop, and sample0 after the strobe buffer, a stop at N's position 11 read the next N at tt
+* (tdc, schematic).
 xtied oned VDDD VSS sg13g2_tiehi
 xs2ck s2_ck p_rep VDDD VSS sg13g2_buf_2
 xws2ck s2_ck VSS cparasitic c=12f
