@@ -30,10 +30,13 @@
 * The ring's start lifts vbn and pulls vbp through the starve devices' gate-drain charge, so
 * the first cycles run fast while the bias recovers (472 ps against 504 ps settled at
 * ff_hot). These gate capacitors give the lines the opposite charge on the enable edges.
-* 3.75u and 5u: the drawn ring adds 6 fF from en_b to vbp, which kicks vbp the wrong way, and
-* with 2.5u and 3.75u the extracted ring's third cycle was 2.3% fast at ff_hot (ring_start).
-XKN vbn en_b vbn VSS sg13_lv_nmos w=3.75u l=0.3u
-XKP vbp en vbp VDDA sg13_lv_pmos w=5u l=0.3u
+* 6.25u and 10u: the drawn ring adds 6 fF from en_b to vbp, which kicks vbp the wrong way.
+*   With 3.75u and 5u the third cycle was within 1.7%, but vbp sagged 3.6 mV and took 8 ns
+*   to recover at ff_hot, so the bin crept from 61.1 to 63.4 ps and the 16 ns codes came out
+*   2.35 LSB low (tdc, extracted ring). Now the bin is within 1% of settled from the first
+*   cycle at the three corners (doc/notes/bias_recovery.md).
+XKN vbn en_b vbn VSS sg13_lv_nmos w=6.25u l=0.3u
+XKP vbp en vbp VDDA sg13_lv_pmos w=10u l=0.3u
 
 * stage 0
 XPS_0 p0 vbp VDDA VDDA sg13_lv_pmos w=45u l=0.13u ng=15

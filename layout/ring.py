@@ -24,7 +24,7 @@ HOLD = (0.3, 1)
 FIRST_P, FIRST_N = (1, 1), (1.2, 1)
 SECOND_P, SECOND_N = (5, 2), (2.5, 2)  # one finger each in the schematic, folded about a shared drain
 LOAD_P, LOAD_N = (2.4, 1), (1.8, 1)
-KICK_P, KICK_N = (5.0, 4, 0.3), (3.75, 3, 0.3)  # one finger each in the schematic, folded to fit the buffer row
+KICK_P, KICK_N = (10.0, 8, 0.3), (6.25, 5, 0.3)  # one finger each in the schematic, folded to fit the buffer row
 DUMMY, MAIN_DUMMY, BUFFER_DUMMY = (6, 2), (0.6, 2), (1, 1)
 
 # rules and pitches, um
@@ -263,7 +263,8 @@ shared_n = Row(VBN + STRAP / 2 + ENDCAP + STARVE_DEEPEST, 1, STARVE_DEEPEST, "VS
 WELL_TOP = VBN - 0.3
 TOP, BOTTOM = shared_n.y(-TAP) + RAIL, buffer_p.y(-TAP) - RAIL
 RAILS = {"VDDA": [starve_p.y(-TAP), main_p.y(-TAP), buffer_p.y(-TAP)], "VSS": [shared_n.y(-TAP), main_n.y(-TAP)]}
-LEFT, RIGHT = -6.6, 4 * PITCH + 2.1
+# left edge 3.58 um beyond the kick capacitors: the buffer dummies, the port labels and risers
+LEFT, RIGHT = -3.58 - span(KICK_P), 4 * PITCH + 2.1
 
 
 def origin(k):

@@ -33,9 +33,9 @@ gating row can reach out beyond the start of the row.
 
 | Item | Value | Source |
 |---|---|---|
-| width | 43.5 um | drawn layout, `python3 layout/ring.py` |
+| width | 46.2 um | drawn layout, `python3 layout/ring.py` |
 | height | 32.8 um | drawn layout, `python3 layout/ring.py` |
-| area | 1427.5 um2 | drawn layout (`python3 layout/ring.py`), and signoff's tdc_ring.area_um2 agrees |
+| area | 1516.7 um2 | drawn layout (`python3 layout/ring.py`), and signoff's tdc_ring.area_um2 agrees |
 | stage pitch | 8.7 um | drawn layout |
 
 ## Outputs and phase wires
@@ -111,7 +111,7 @@ Each buffer holds the first inverter, the second inverter and the prescaler cloc
 XDP), drawn leftwards from its phase wire. ph0 drives the prescaler itself and has no load in the
 schematic, so its load pair is drawn tied off and its stub to it ends open. The schematic gives no
 ng for the buffers or the kick capacitors. XB2N and XB2P are drawn as two fingers about a shared
-drain, XKN and XKP (3.75 um and 5 um at 0.3 um) as three and four fingers of 1.25 um, and the
+drain, XKN and XKP (6.25 um and 10 um at 0.3 um) as five and eight fingers of 1.25 um, and the
 rest as one finger. The kick capacitors sit at the left end of the buffer row and reach the bias
 and enable rows on four Metal3 risers. All ring devices keep the ng of the schematic.
 
