@@ -48,7 +48,7 @@ residue-sweep:
 	$(PYTHON) doc/plot_residue.py
 
 # crossing corners, split supplies
-crossings: logic
+crossings: logic layout
 	$(PYTHON) design/crossings.py
 
 # drawn ring GDS

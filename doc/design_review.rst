@@ -233,10 +233,11 @@ Findings of the third reading, after the first cut
        leaves saturation.
      - serious
      - Typical ITRIM 16 uA, range 3.2 to 80 uA (0.2 to 5 times). The extracted ring needs 4.4,
-       14.0 and 51.3 uA at ff_hot, tt and ss_cold (``ring_start``), and the schematic ring 9.6 uA
-       at ff 1.32 V -20 C and 56.2 uA at ss 1.08 V 85 C (``lsb_trim`` at those crossings), so the
-       span is 4.4 to 56.2 uA. It lies inside the range with 10% to spare at both ends, and typical
-       is within 3% of its geometric centre (15.5 uA). The pin's voltage and every device's
+       14.0 and 51.3 uA at ff_hot, tt and ss_cold (``ring_start``), 6.5 uA at ff 1.32 V -20 C and
+       47.0 uA at ss 1.08 V 85 C (``lsb_trim`` at those crossings), and the tdc bench's own trim
+       55.5 uA at ss -20 C with VDDA at 1.08 V and VDDD at 1.32 V (``make crossings``, extracted
+       ring), so the span is 4.4 to 55.5 uA. It lies inside the range with 10% to spare at both
+       ends, and typical is within 3% of its geometric centre (15.6 uA). The pin's voltage and every device's
        saturation margin at both ends of the range are listed in doc/bias_operating_points.md
        (see C3 for what they show).
      - ``lsb_trim`` at every corner; ``make bias-op``; ``make crossings``.
