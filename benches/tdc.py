@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """tdc: whole-TDC conversions on transistors with the logic in d_cosim."""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +22,9 @@ MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the 
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
 T_START = 4e-9           # after POR_N and up to two RST_N pulses
-READOUT = 21e-9          # stop to CODE: samples, synchroniser, one more RCLK cycle (4 ns), margin
+DONE_BY = 3e-9           # stop to done, about 1.8 ns at ss (strobe 1.1 ns, T2 0.6 ns)
+LOAD_EDGE = 4            # done passes three registers, the fourth RCLK rise loads CODE
+READ_AFTER = 1e-9        # load edge to the end of the transient
 FIRST_CODE = 6
 CODE_STEP = 35           # all eight fine codes, N positions 2 to 15, the last in the top eight
 LATE = 0.85              # the last interval late in N's position 11, the N zone's edge
@@ -59,11 +62,19 @@ def clock_pwl(period, stop, high):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+def readout_end(stop_time):
+    """End of a conversion's transient, just after the RCLK rise that loads CODE."""
+    # RCLK rises at RCLK_PERIOD / 2 + k RCLK_PERIOD; an early done only loads an edge sooner
+    first = RCLK_PERIOD / 2 + RCLK_PERIOD * math.ceil((stop_time + DONE_BY - RCLK_PERIOD / 2)
+                                                      / RCLK_PERIOD - 1e-9)
+    return first + (LOAD_EDGE - 1) * RCLK_PERIOD + READ_AFTER
+
+
 def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop_time = T_START + interval
-    end = stop_time + READOUT
+    end = readout_end(stop_time)
 
     # one RST_N rise gives chop 1, two give chop 0
     reset = [(1.5e-9, 1)] if chop else [(1.0e-9, 1), (1.8e-9, 0), (2.6e-9, 1)]
@@ -121,7 +132,7 @@ def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_st
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop_time = T_START + interval
-    end = stop_time + READOUT
+    end = readout_end(stop_time)
     deck = conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop)
     deck += f"let tend = {end - 0.1e-9:.6e}\n"
     for k in range(8):
