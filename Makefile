@@ -26,7 +26,7 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # eight intervals converted at typical, printed as a table
-typical: logic
+typical: logic layout
 	signoff sim $(CONFIG) tdc --corner tt
 	$(PYTHON) benches/tdc_table.py build/signoff/homingtimer.sim.tdc/spec/tdc/tt/command.log
 

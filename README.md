@@ -26,44 +26,44 @@ trimmed bin.
 
 ## Results
 
-The figures below come from the CI run of commit 3fd14f1 (`.ci/run` on a fresh clone, which runs
+The figures below come from the CI run of commit 5ed328e (`.ci/run` on a fresh clone, which runs
 `signoff run` on both configurations). The ring is simulated from its extracted layout (C only)
-and the other blocks from their schematics, with the logic in d_cosim. That run ended SIGNOFF FAIL
-for signoff/homingtimer.toml, so .ci/run stopped before signoff/tdc_ring.toml. It failed on
-tdc_codes at ff_hot, which was not yet pending, and on two pending rows under stretch rows, which
-signoff refuses. Both were mended in `signoff/pending` only, so the next run should end SIGNOFF
-OPEN; that was not run here. signoff/tdc_ring.toml was run on its own in the work tree (see the
-ring_lsb row). The open items are tdc_codes at ff_hot, the model's and the flow's rows and parts,
-which are not built yet, and two misses at crossing corners outside CI; all stand in
-`signoff/pending`.
+and the other blocks from their schematics, with the logic in d_cosim. signoff/homingtimer.toml
+ended SIGNOFF OPEN: every transistor row is met at tt, ss_cold and ff_hot, both planted faults
+were caught, and the six open rows are those of the model and the flow, which are not built yet
+and stand in `signoff/pending`. signoff/tdc_ring.toml ended SIGNOFF PASS.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
 | tdc_codes_typ | at most 1 LSB | 0.35 LSB | tt | extracted ring | met |
-| tdc_codes | at most 1 LSB | 2.35 LSB (the long intervals up to 2 codes low) | ff_hot (tt 0.35, ss_cold 0.35) | extracted ring | open at ff_hot |
+| tdc_codes | at most 1 LSB | 1.00 LSB, no margin: intervals 2 to 6 one code low | ff_hot (tt 0.35, ss_cold 0.65) | extracted ring | met |
 | tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
 | power | at most 3 mW | 2.79 mW (0.47 mW of it a logic estimate) | tt | extracted ring, Liberty estimate | met |
-| lsb_trim | 61.25 to 63.75 ps | 62.43 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
-| ring_lsb | 61.25 to 63.75 ps | 62.43 to 62.59 ps | ss_cold 62.59 | extracted ring (`signoff run signoff/tdc_ring.toml` in the work tree on commit 3fd14f1, SIGNOFF PASS) | met |
-| ring_first_edge | at most 200 ps | 190.2 ps | ss_cold (tt 178.5, ff_hot 171.2) | extracted ring | met |
-| ring_settling | at most 2 % | 1.66 % | ff_hot (tt 0.54, ss_cold 0.04) | extracted ring | met |
+| lsb_trim | 61.25 to 63.75 ps | 62.44 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
+| ring_lsb | 61.25 to 63.75 ps | 62.44 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
+| ring_first_edge | at most 200 ps | 190.7 ps | ss_cold (tt 181.4, ff_hot 177.5) | extracted ring | met |
+| ring_settling | at most 2 % | 0.33 % | ff_hot (tt 0.20, ss_cold 0.05) | extracted ring | met |
 | comp_residue | sigma at most 5 ps | 2.13 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
 | dnl, inl, model_lsb | 0.4 LSB, 1 LSB, 3 % | not built | | model | open |
 | jitter, dnl_stretch (stretch) | 0.15 LSB, 0.25 LSB | not built | | model | printed only |
 | logic_bench | 0 failures | 0 of 10,380 conversions | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow | open |
-| tdc_ring drc, lvs | zero errors, match | clean, 112 devices match | | drawn layout | met |
+| tdc_ring drc, lvs | zero errors, match | clean, 112 devices and 14 ports match | | drawn layout | met |
+
+A code one off reads exactly 1 LSB, because the test intervals sit at bin centres. At ff_hot the
+ring still runs about 0.5 to 0.85 LSB behind its trimmed rate after the first 4 ns
+(doc/notes/bias_recovery.md), so tdc_codes holds there with no margin.
 
 The crossing corners (ss and ff at the other supply and temperature ends, sf, fs, and VDDA and
-VDDD at opposite extremes) were run once outside CI on the schematic, on the design just before
-the last bias and compensation changes (doc/crossings.md). Two figures miss there: the first edge
-at ss 1.08 V 85 C (202.9 ps) and the code error with VDDA at 1.32 V and VDDD at 1.08 V (1.35 LSB,
-the longest intervals one code low). The design review (doc/design_review.rst) lists the budgets
-that the second cut misses: the unstarved stage is 54.0 ps at ss 1.08 V against 52 ps, stage 0's
-bins are up to 4.5 ps off the mean against 1.25 ps, the starve devices leave saturation at the top
-of the ITRIM range, and two double-sampling margins fall 2.2 and 6.8 ps short of the full 65 ps
-aperture.
+VDDD at opposite extremes) were run once outside CI with `make crossings` on commit 7b12cfa, the
+ring extracted as in the sign-off (doc/crossings.md). No figure misses there. The least margins
+are the code error at both splits with VDDA at 1.32 V and VDDD at 1.08 V (1.00 LSB, at the
+limit) and the first edge at ss 1.08 V 85 C (188.5 ps). The design review
+(doc/design_review.rst) lists the budgets that the second cut misses: the unstarved stage is 54.0
+ps at ss 1.08 V against 52 ps, stage 0's bins are up to 4.5 ps off the mean against 1.25 ps, the
+starve devices leave saturation at the top of the ITRIM range, and two double-sampling margins
+fall 2.2 and 6.8 ps short of the full 65 ps aperture.
 
 ## Key parameters
 
@@ -72,17 +72,17 @@ run; min and max are over tt, ss_cold and ff_hot.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| LSB after trim (lsb_trim) | 62.43 (ff_hot) | 62.52 | 62.59 (ss_cold) | ps |
-| ITRIM for a 62.5 ps LSB (lsb_trim) | 4.27 (ff_hot) | 13.9 | 54.6 (ss_cold) | uA |
+| LSB after trim (lsb_trim) | 62.44 (ff_hot) | 62.51 | 62.59 (ss_cold) | ps |
+| ITRIM for a 62.5 ps LSB (lsb_trim) | 4.42 (ff_hot) | 14.0 | 54.6 (ss_cold) | uA |
 | ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
-| STOP at START code (tdc) | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB |
-| Range from START before OVER (tdc) | 15.73 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns |
-| First ring edge after en (ring_start) | 171.2 (ff_hot) | 178.5 | 190.2 (ss_cold) | ps |
+| STOP at START code (tdc) | 2 (ff_hot) | 2 | 3 (ss_cold) | LSB |
+| Range from START before OVER (tdc) | 15.77 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns |
+| First ring edge after en (ring_start) | 177.5 (ff_hot) | 181.4 | 190.7 (ss_cold) | ps |
 | Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
-| Power, full-range conversion, logic estimate included (tdc) | 2.66 (ss_cold) | 2.79 | 3.18 (ff_hot, the row holds at tt only) | mW |
+| Power, full-range conversion, logic estimate included (tdc) | 2.65 (ss_cold) | 2.79 | 3.20 (ff_hot, the row holds at tt only) | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
 | Prescaler d_p (`make blocks`, schematic) | 77.7 (ff_hot) | 109.7 | 174.5 (ss_cold) | ps |
-| Ring and buffers area (drawn layout) | | 1427.5 | | um2 |
+| Ring and buffers area (drawn layout) | | 1516.7 | | um2 |
 
 CODE, VALID and OVER are loaded on the third RCLK rising edge after the last sample has passed a
 two-register synchroniser, so at most four RCLK periods after the stop plus about 2 ns.
@@ -112,7 +112,7 @@ flop's clock-to-output delay at the corner) and the model `homingtimer_cosim_mod
 
 | Block | Schematic | Layout | Extraction | DRC | LVS |
 |---|---|---|---|---|---|
-| tdc_ring | analog/tdc_ring.spice | layout/ring.py (`make layout`), 43.5 x 32.8 um, 1427.5 um2 | C only, 207 fF of wiring, simulated in both configurations | clean (kit KLayout deck) | match, 112 devices |
+| tdc_ring | analog/tdc_ring.spice | layout/ring.py (`make layout`), 46.2 x 32.8 um, 1516.7 um2 | C only, 211 fF of wiring, simulated in both configurations | clean (kit KLayout deck) | match, 112 devices |
 | tdc_bias | analog/tdc_bias.spice | not drawn | none | none | none |
 | tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
 | tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |
@@ -163,16 +163,20 @@ residue against the comparator's latch ratio (doc/residue_sweep.md).
 
 | Bench | What it does | Rows |
 |---|---|---|
-| tdc | trims ITRIM to 0.1 % on the ring alone, measures the counter flop's clock-to-output delay, measures the start offset from two conversions (STOP at START and 31 ps later), then converts codes 6 + 35 k (k = 0 to 7, the last late in its bin) in alternating chop states and one stop at 16.5 ns, each its own transient with a STOP before START and a second STOP after the first, on four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
+| tdc | trims ITRIM to 0.1 % on the ring alone, measures the counter flop's clock-to-output delay, measures the start offset from two conversions (STOP at START and 31 ps later), then converts codes 6 + 35 k (k = 0 to 7, the last late in its bin) in alternating chop states and one stop at 16.5 ns, each its own transient with a STOP before START and a second STOP after the first, ending 1 ns after the RCLK rise that loads CODE, on four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
 | lsb_trim | searches ITRIM within its range for a 62.5 ps LSB on the ring loaded by its comparators and prescaler | lsb_trim, ring_lsb |
 | ring_start | enables the ring at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing and, with en held low, the rest current | ring_first_edge, ring_settling |
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
 | logic | the self-checking RTL sweep and the reset test in Icarus | logic_bench, logic_reset |
 
-In the CI run of commit 3fd14f1 the spec group of signoff/homingtimer.toml took 1,268 s and its
-faults 147 s on 8 cores, about 24 minutes, and `signoff run signoff/tdc_ring.toml` takes about 8
-minutes more, so the two configurations together take about 32 minutes, over the 30-minute aim.
-The tdc bench is the longest: 36 minutes of CPU at ff_hot alone.
+In the CI run of commit 5ed328e the two configurations ran side by side on 8 cores and took
+1,567 s, 26 minutes, from the start of the first to the end of the last (`.ci/run` prints the
+figure). In signoff/homingtimer.toml the spec group took 1,403 s and its faults 163 s; in
+signoff/tdc_ring.toml the spec group took 401 s. The whole `.ci/run`, installation, build and
+tests included, took 26.5 minutes. The tdc bench is the longest: 113 minutes of ngspice CPU over
+the three corners, and comp_residue 59 minutes over its 90 runs (`python3 benches/cpu_times.py
+build/signoff/homingtimer/spec`, deck times taken from their files, so they count waiting for a
+core).
 
 ## Layout of the repository
 

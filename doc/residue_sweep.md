@@ -10,7 +10,7 @@ The script reads residue_ps and offset_ps from every run's log and writes design
 
 ## Results
 
-Residue is the mean of the two chop states' time offsets (what the comp_residue row judges), and offset is the unchopped time offset of chop state 0. Both are strobe-to-crossing skews at the decision point. Figures are from `make residue-sweep`, schematic, 10 seeds a point.
+Residue is the mean of the two chop states' time offsets (what the comp_residue row judges), and offset is the unchopped time offset of chop state 0. Both are strobe-to-crossing skews at the decision point. Figures are from `make residue-sweep`, schematic, 10 seeds a point, run when the bench's transients had a 1 ps maximum step; it now has 2 ps, which moved the 30-sample sigma at ss_cold from 2.1267 to 2.1263 ps (`signoff sim signoff/homingtimer.toml comp_residue --corner ss_cold`), and the sweep was not run again.
 
 | Ratio | Corner | Residue sigma (ps) | Residue mean (ps) | Offset sigma (ps) | Offset mean (ps) |
 |---|---|---|---|---|---|
