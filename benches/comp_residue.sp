@@ -84,7 +84,8 @@ foreach chopstate 0 1
     reset
     * 150e-12 is tedge
     let stop = 150e-12 + ($s) + 250e-12 + $tdecide
-    * 2 ps maximum step: 30% faster than 1 ps, and the offsets of ss_cold seed 3 moved 0.03 ps
+    * 2 ps maximum step: 30% faster than 1 ps; ss_cold seed 3 run both ways moved 0.03 ps, and
+    * the 30-seed sigma at ss_cold went from 2.1267 to 2.1263 ps (signoff sim, schematic)
     tran 1p $&stop 0 2p
     let f = 10
     let tcross = 0

@@ -22,7 +22,9 @@ MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the 
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
 T_START = 4e-9           # after POR_N and up to two RST_N pulses
-DONE_BY = 3e-9           # stop to done, about 1.8 ns at ss (strobe 1.1 ns, T2 0.6 ns)
+# stop to done, at most: the edge_gate deck at ss 1.08 V 85 C gave strobe_delay 1.11 ns and
+# t2 0.60 ns (make crossings, schematic); done itself was not measured
+DONE_BY = 3e-9
 LOAD_EDGE = 4            # done passes three registers, the fourth RCLK rise loads CODE
 READ_AFTER = 1e-9        # load edge to the end of the transient
 FIRST_CODE = 6
