@@ -6,7 +6,7 @@ BLOCKS  := benches/blocks.toml
 CORNERS := tt,ss_cold,ff_hot
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic test typical blocks zones bias-op residue-sweep crossings layout signoff plots clean
+.PHONY: all setup logic test typical blocks zones bias-op residue-sweep lsb-sweep crossings layout flow signoff plots clean
 
 all: logic layout
 
@@ -47,6 +47,11 @@ residue-sweep:
 	$(PYTHON) design/residue_sweep.py
 	$(PYTHON) doc/plot_residue.py
 
+# LSB against ITRIM on the extracted ring, three corners
+# The figure is drawn from the new table even when runs failed, and make still fails then.
+lsb-sweep: layout
+	$(PYTHON) design/lsb_itrim.py; status=$$?; $(PYTHON) doc/plot_lsb_itrim.py && exit $$status
+
 # crossing corners, split supplies
 crossings: logic layout
 	$(PYTHON) design/crossings.py
@@ -55,6 +60,11 @@ crossings: logic layout
 layout:
 	$(PYTHON) layout/ring.py
 
+# logic through the stock OpenROAD flow on two threads, about 4 minutes; writes
+# logic/flow/capture_tree.csv
+flow:
+	$(PYTHON) benches/flow.py --write
+
 signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run signoff/tdc_ring.toml
@@ -62,6 +72,7 @@ signoff: logic layout
 # README figures from the last signoff run
 plots:
 	$(PYTHON) doc/plot_transfer.py $(foreach c,tt ff_hot ss_cold,build/signoff/homingtimer/spec/tdc/$(c)/command.log)
+	$(PYTHON) doc/plot_dnl.py --worst build/signoff/homingtimer/spec/model
 	$(PYTHON) benches/cpu_times.py build/signoff/homingtimer/spec
 
 clean:

@@ -1,6 +1,8 @@
 * homingtimer: top level, analog blocks with the logic in d_cosim
-* The deck must define .param dclk (the counter flop's clock-to-output delay at its corner)
-* and the model homingtimer_cosim_model (d_cosim of build/logic, output delay 10 ps).
+* The deck must define .param dclk (the counter flop's clock-to-output delay at its corner),
+* .param skew0, skew1 and skew2 (each sample register's clock insertion less its data path's
+* delay in the routed logic) and the model homingtimer_cosim_model (d_cosim of build/logic,
+* output delay 10 ps).
 .subckt homingtimer VDDA VDDD VSS ITRIM START STOP POR_N RST_N RCLK
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID OVER
 
@@ -50,9 +52,18 @@ xwpclk pclkd VSS cparasitic c=12f
 .model ht_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model ht_adc_pclk adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay={dclk} fall_delay={dclk})
 .model ht_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=20p t_fall=20p)
-aadc [pord rstd rclkd pd s0d s1d s2d qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7]
-+ [l_por l_rst l_rclk l_p l_s0 l_s1 l_s2 l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7] ht_adc
+.model ht_adc_s0 adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay={10p+skew0}
++ fall_delay={10p+skew0})
+.model ht_adc_s1 adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay={10p+skew1}
++ fall_delay={10p+skew1})
+.model ht_adc_s2 adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay={10p+skew2}
++ fall_delay={10p+skew2})
+aadc [pord rstd rclkd pd qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7]
++ [l_por l_rst l_rclk l_p l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7] ht_adc
 aadcpclk [pclkd] [l_pclk] ht_adc_pclk
+aadcs0 [s0d] [l_s0] ht_adc_s0
+aadcs1 [s1d] [l_s1] ht_adc_s1
+aadcs2 [s2d] [l_s2] ht_adc_s2
 
 * logic
 * vectors most significant bit first (logic/README.md)

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from homingtimer import capture_tree  # noqa: E402
 from homingtimer.spice import print_cpu_seconds  # noqa: E402
 
 LOGIC = ROOT / "logic" / "homingtimer_logic.sv"
@@ -19,6 +20,9 @@ BENCHES = {
     "reset": ROOT / "logic" / "tb" / "homingtimer_reset_tb.sv",
 }
 FIGURES = {"sweep": ("conversions", "failures"), "reset": ("reset_unknowns",)}
+CAPTURE_TREE = ROOT / "logic" / "flow" / "capture_tree.csv"
+# d_p at the flow's two corners: the prescaler deck at ss_cold and ff_hot (make blocks, schematic)
+PRESCALER_PS = {"slow": 174.5, "fast": 77.7}
 
 
 class BenchError(RuntimeError):
@@ -42,6 +46,23 @@ def tool(name):
     return path
 
 
+def capture_arguments(path=CAPTURE_TREE):
+    """Plusargs of the sweep's capture cases: at each flow corner, every sample's skew at the low
+    end, at the high end, and sample0 at one end against the others at the other. The counter's
+    delay is its clock to output alone, because its clock insertion is already in the skews."""
+    tree = capture_tree.read(path)
+    arguments, case = [], 0
+    for corner, prescaler in PRESCALER_PS.items():
+        skews = tree[corner]
+        counter = skews["counter"][1] if corner == "slow" else skews["counter"][0]
+        for ends in ((0, 0, 0), (1, 1, 1), (1, 0, 0), (0, 1, 1)):
+            arguments += [f"+capture{case}_dp={prescaler:.1f}", f"+capture{case}_dc={counter:.1f}"]
+            arguments += [f"+capture{case}_{k}={skews[f'sample{k}'][end]:.1f}"
+                          for k, end in enumerate(ends)]
+            case += 1
+    return [f"+capture_cases={case}"] + arguments
+
+
 def simulate(bench, folder):
     image = folder / f"{bench}.vvp"
     log = folder / f"{bench}.log"
@@ -52,8 +73,9 @@ def simulate(bench, folder):
         raise BenchError(f"iverilog failed on {bench}, see {log}")
 
     # The sweep takes about 15 s of simulation, so the limit is generous.
-    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                         timeout=1800)
+    arguments = capture_arguments() if bench == "sweep" else []
+    ran = subprocess.run([tool("vvp"), "-n", str(image), *arguments], capture_output=True,
+                         text=True, timeout=1800)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"vvp exited {ran.returncode} on {bench}, see {log}")
@@ -67,7 +89,7 @@ def main():
         figures = {}
         for bench in BENCHES:
             figures.update(simulate(bench, folder))
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, capture_tree.TreeError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     if figures["conversions"] == 0:

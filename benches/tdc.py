@@ -10,13 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from homingtimer import ring, spice  # noqa: E402
+from homingtimer import capture_tree, ring, spice  # noqa: E402
 from homingtimer.tdc import (MISSING, Conversion, code_from_bits, nonmonotonic,  # noqa: E402
                              start_offset, worst_code_error)
 
 LSB = 62.5e-12
 COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
 TOP = ROOT / "analog" / "homingtimer.spice"
+CAPTURE_TREE = ROOT / "logic" / "flow" / "capture_tree.csv"
+LOGIC_POWER = ROOT / "logic" / "flow" / "logic_power.csv"
 WORKERS = 4
 MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the integration error
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
@@ -32,13 +34,6 @@ CODE_STEP = 35           # all eight fine codes, N positions 2 to 15, the last i
 LATE = 0.85              # the last interval late in N's position 11, the N zone's edge
 AFTER_RANGE = 16.5e-9
 
-# Logic energy from the typical Liberty (sg13g2_dfrbpq_1): about 32 fJ a clock cycle and
-# 25 fJ an output toggle; combinational logic taken as half as much again.
-FLOP_CYCLE_J = 32e-15
-FLOP_TOGGLE_J = 25e-15
-COMBINATIONAL_SHARE = 1.5
-COUNTER_FLOPS = 6
-READOUT_FLOPS = 12
 
 
 def pulse_pwl(edges, high):
@@ -74,6 +69,7 @@ def readout_end(stop_time):
 
 def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
+    skews = capture_tree.skew_at(capture_tree.read(CAPTURE_TREE), os.environ["SIGNOFF_CORNER"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop_time = T_START + interval
     end = readout_end(stop_time)
@@ -93,6 +89,7 @@ def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=Fals
 .include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {TOP}
 .param dclk={dclk:.4e}
+.param {" ".join(f"skew{k}={skew:.4e}" for k, skew in enumerate(skews))}
 .model homingtimer_cosim_model d_cosim(simulation="{COSIM}" delay=10p)
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -199,9 +196,21 @@ echo "fall_s = $&fall"
     return max(delays)
 
 
-def logic_energy(pclk_cycles, rclk_cycles, toggles):
-    flops = FLOP_CYCLE_J * (COUNTER_FLOPS * pclk_cycles + READOUT_FLOPS * rclk_cycles)
-    return COMBINATIONAL_SHARE * (flops + FLOP_TOGGLE_J * toggles)
+def logic_power(path=LOGIC_POWER):
+    """The logic's power in W over a full-range conversion, as `make flow` estimates it."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"missing {path}; `make flow` writes it")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if len(rows) != 2 or rows[0] != "corner,logic_power_mw" or not rows[1].startswith("typical,"):
+        raise spice.SimulationError(f"{path} is not one typical row of corner,logic_power_mw")
+    try:
+        value = float(rows[1].split(",")[1])
+    except ValueError as error:
+        raise spice.SimulationError(f"garbled logic power in {path}") from error
+    if not 0 < value < 100:
+        raise spice.SimulationError(f"logic power {value} mW in {path} is out of range")
+    return value * 1e-3
 
 
 def main():
@@ -247,7 +256,7 @@ def main():
               f"valid {int(conversion.valid)} over {int(conversion.over)}")
     after = conversions[[job[0] for job in jobs].index("after_range")]
     analog_w = after.power
-    logic_w = logic_energy(16, 4, 16) / 16e-9
+    logic_w = logic_power()
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"stop_at_start_code = {first.code}")
     print(f"range_from_start_ns = {(offset + 256 * lsb) * 1e9:.4f}")
@@ -261,6 +270,7 @@ def main():
     print(f"code_error_lsb = {error:.3f}")
     print(f"nonmonotonic = {nonmonotonic(conversions)}")
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")
+    print("# power_logic_estimate_mw: estimate from the flow's power report at typical (make flow)")
     print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")
     print(f"power_mw = {(analog_w + logic_w) * 1e3:.4f}")
     spice.print_cpu_seconds()

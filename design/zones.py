@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import tdc  # noqa: E402
 
-from homingtimer import ring, spice  # noqa: E402
+from homingtimer import capture_tree, ring, spice  # noqa: E402
 
 LSB = 62.5e-12
 APERTURE = 65e-12
@@ -44,18 +44,19 @@ def before(values, time):
     return float(earlier[-1])
 
 
-def margins(time, waves, vddd, dclk, bridge=10e-12):
+def margins(time, waves, vddd, dclk, skews, bridge=10e-12):
     """Delays from the ph0 edge and from the comparators' strobe, as the logic sees them.
 
     p reaches the logic through its buffer and a 10 ps bridge, N changes when the counter clock
     has passed its buffer and the flop delay on its bridge, and each sample passes a buffer and
-    a 10 ps bridge. Returns d_p, D, T1 and T2 (from the strobe) and the four zone margins.
+    a 10 ps bridge and its capture skew from the routed logic (skews, s). Returns d_p, D, T1 and
+    T2 (from the strobe) and the four zone margins.
     """
     half = vddd / 2
     strobe = after(edges(time, waves["strobe"], half), 0)
-    s0 = after(edges(time, waves["s0d"], half), strobe) + bridge
-    s1 = after(edges(time, waves["s1d"], half), strobe) + bridge
-    s2 = after(edges(time, waves["s2d"], half), strobe) + bridge
+    s0 = after(edges(time, waves["s0d"], half), strobe) + bridge + skews[0]
+    s1 = after(edges(time, waves["s1d"], half), strobe) + bridge + skews[1]
+    s2 = after(edges(time, waves["s2d"], half), strobe) + bridge + skews[2]
 
     # d_p from the ph0 rise before the strobe, D from the ph0 rise whose p fall made N count
     ph0 = edges(time, waves["ph0"], half)
@@ -107,7 +108,8 @@ def main():
     if data.shape[1] != 2 * len(PROBES):
         raise ring.MeasurementError("zones.txt has the wrong number of columns")
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(PROBES)}
-    for name, value in margins(data[:, 0], waves, vddd, dclk).items():
+    skews = capture_tree.skew_at(capture_tree.read(tdc.CAPTURE_TREE), os.environ["SIGNOFF_CORNER"])
+    for name, value in margins(data[:, 0], waves, vddd, dclk, skews).items():
         print(f"{name} = {value:.2f}")
     print(f"itrim_ua = {itrim_ua:.4f}")
     spice.print_cpu_seconds()

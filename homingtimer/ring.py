@@ -12,6 +12,10 @@ from homingtimer import spice
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
 TYPICAL_ITRIM_UA = 16.0
+# First guesses of the ITRIM search only: lsb_trim on the extracted ring (README), and
+# d ln(LSB) / d ln(ITRIM) near 62.5 ps at tt
+START_ITRIM_UA = {"tt": 14.0, "ss_cold": 54.6, "ff_hot": 4.42}
+TRIM_SLOPE = -0.4
 ITRIM_RANGE = (0.2, 5.0)
 ANALOG = Path(__file__).resolve().parents[1] / "analog"
 LOADS = ["tdc_bias", "tdc_comparator", "tdc_prescaler"]
@@ -237,12 +241,14 @@ def lsb_from_waves(waves):
 
 # Search
 
-def search(function, low, high, start, target, rel_tol, steps):
+def search(function, low, high, start, target, rel_tol, steps, slope=-1.0):
     """Find x in [low, high] with function(x) = target for a falling function, on log axes.
 
-    Secant steps in log-log, kept inside the best bracket, with bisection when a secant
-    would leave it. Returns (x, value) of the evaluation closest to target.
+    Secant steps in log-log from a first slope, kept inside the best bracket, with bisection
+    when a secant would leave it. Returns (x, value) of the evaluation closest to target.
     """
+    if not slope < 0:
+        raise MeasurementError("the first slope must be negative")
     if not (0 < low <= start <= high) or not target > 0 or steps < 1:
         raise MeasurementError("search needs 0 < low <= start <= high, target > 0, steps >= 1")
     tolerance = math.log1p(rel_tol)
@@ -266,12 +272,12 @@ def search(function, low, high, start, target, rel_tol, steps):
         right = min(below)[0] if below else upper
         if len(seen) >= 2:
             (u0, e0), (u1, e1) = [(v, e) for v, e, _ in seen[-2:]]
-            slope = (e1 - e0) / (u1 - u0) if u1 != u0 else -1.0
-            if not slope < 0:
-                slope = -1.0
+            step_slope = (e1 - e0) / (u1 - u0) if u1 != u0 else slope
+            if not step_slope < 0:
+                step_slope = slope
         else:
-            slope = -1.0
-        guess = u - error / slope
+            step_slope = slope
+        guess = u - error / step_slope
         if above and below and not left < guess < right:
             guess = 0.5 * (left + right)
         guess = min(max(guess, lower), upper)
@@ -283,9 +289,11 @@ def search(function, low, high, start, target, rel_tol, steps):
     return math.exp(best[0]), best[2]
 
 
-def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, typical_ua=TYPICAL_ITRIM_UA,
-         max_step="2p"):
-    """ITRIM in uA for a target LSB, and the LSB reached, from at most steps transients."""
+def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, max_step="2p"):
+    """ITRIM in uA for a target LSB, and the LSB reached, from at most steps transients.
+
+    The search starts from the corner's START_ITRIM_UA (TYPICAL_ITRIM_UA at another corner).
+    """
     folder = Path(folder)
     runs = []
 
@@ -294,10 +302,18 @@ def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, typica
         runs.append((itrim_ua, waves))
         return lsb_from_waves(waves)
 
-    low, high = (typical_ua * ratio for ratio in ITRIM_RANGE)
-    itrim_ua, lsb_ps = search(lsb, low, high, typical_ua, target_ps, rel_tol, steps)
+    low, high = (TYPICAL_ITRIM_UA * ratio for ratio in ITRIM_RANGE)
+    itrim_ua, lsb_ps = search(lsb, low, high, start_current(), target_ps, rel_tol, steps,
+                              slope=TRIM_SLOPE)
     waves = next(w for i, w in runs if i == itrim_ua)
     return itrim_ua, lsb_ps, waves
+
+
+def start_current():
+    """The search's first ITRIM at the corner that signoff gives, inside the pin's range."""
+    low, high = (TYPICAL_ITRIM_UA * ratio for ratio in ITRIM_RANGE)
+    start = START_ITRIM_UA.get(os.environ.get("SIGNOFF_CORNER", ""), TYPICAL_ITRIM_UA)
+    return min(max(start, low), high)
 
 
 def signoff_paths():

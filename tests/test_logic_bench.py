@@ -44,3 +44,13 @@ def test_missing_tool_fails(monkeypatch):
     monkeypatch.setattr(logic_bench.shutil, "which", lambda name: None)
     with pytest.raises(logic_bench.BenchError):
         logic_bench.tool("iverilog")
+
+
+def test_capture_arguments():
+    arguments = logic_bench.capture_arguments(ROOT / "tests" / "cases" / "flow" / "capture_tree_good.csv")
+    assert arguments[0] == "+capture_cases=8"
+    assert {"+capture0_dp=174.5", "+capture0_dc=360.0", "+capture0_0=10.0", "+capture0_1=-20.0",
+            "+capture0_2=40.0"} <= set(arguments)
+    # fast, sample0 high against the others low
+    assert {"+capture6_dc=120.0", "+capture6_0=6.0", "+capture6_1=-8.0",
+            "+capture6_2=16.0"} <= set(arguments)

@@ -33,3 +33,24 @@ def test_load_edge_after_done_and_window_bounded():
         # the first of the four edges comes at or after done's bound, and less than a period later
         assert stop + tdc_bench.DONE_BY - 1e-15 <= first < stop + tdc_bench.DONE_BY + period
         assert ((first - period / 2) / period) == pytest.approx(round((first - period / 2) / period))
+
+
+def test_logic_power_read(tmp_path):
+    path = tmp_path / "logic_power.csv"
+    path.write_text("# generated\ncorner,logic_power_mw\ntypical,2.370\n")
+    assert tdc_bench.logic_power(path) == pytest.approx(2.370e-3)
+
+
+@pytest.mark.parametrize("text", ["corner,logic_power_mw\n", "corner,logic_power_mw\ntypical,lots\n",
+                                  "corner,logic_power_mw\nslow,1.0\n", "corner,power\ntypical,1.0\n",
+                                  "corner,logic_power_mw\ntypical,-1.0\n"])
+def test_logic_power_garbled(tmp_path, text):
+    path = tmp_path / "logic_power.csv"
+    path.write_text(text)
+    with pytest.raises(tdc_bench.spice.SimulationError):
+        tdc_bench.logic_power(path)
+
+
+def test_logic_power_missing(tmp_path):
+    with pytest.raises(tdc_bench.spice.SimulationError):
+        tdc_bench.logic_power(tmp_path / "none.csv")

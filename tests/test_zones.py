@@ -40,8 +40,11 @@ def waves(d_p=100, strobe=1200, t0=40, t1=250, t2=500, clock=50):
     }
 
 
+NONE = [0.0, 0.0, 0.0]
+
+
 def test_known_margins():
-    result = zones.margins(TIME, waves(), 1.2, 200 * PS)
+    result = zones.margins(TIME, waves(), 1.2, 200 * PS, NONE)
     # p reaches the logic 10 ps after the prescaler's buffer, N 50 ps plus the flop delay later
     assert result["d_p_ps"] == pytest.approx(110, abs=0.5)
     assert result["d_ps"] == pytest.approx(350, abs=0.5)
@@ -54,9 +57,18 @@ def test_known_margins():
     assert result["n_late_margin_ps"] == pytest.approx(350 + 1000 - 65 - 750 - 500, abs=0.5)
 
 
+def test_capture_skews_move_their_own_samples():
+    plain = zones.margins(TIME, waves(), 1.2, 200 * PS, NONE)
+    skewed = zones.margins(TIME, waves(), 1.2, 200 * PS, [0.0, 30 * PS, -20 * PS])
+    assert skewed["t1_ps"] - plain["t1_ps"] == pytest.approx(30, abs=0.5)
+    assert skewed["t2_ps"] - plain["t2_ps"] == pytest.approx(-20, abs=0.5)
+    assert skewed["p_early_margin_ps"] - plain["p_early_margin_ps"] == pytest.approx(30, abs=0.5)
+    assert skewed["n_early_margin_ps"] - plain["n_early_margin_ps"] == pytest.approx(-20, abs=0.5)
+
+
 def test_later_samples_move_margins_the_right_way():
-    early = zones.margins(TIME, waves(t1=200, t2=450), 1.2, 200 * PS)
-    late = zones.margins(TIME, waves(t1=300, t2=550), 1.2, 200 * PS)
+    early = zones.margins(TIME, waves(t1=200, t2=450), 1.2, 200 * PS, NONE)
+    late = zones.margins(TIME, waves(t1=300, t2=550), 1.2, 200 * PS, NONE)
     assert late["p_early_margin_ps"] - early["p_early_margin_ps"] == pytest.approx(100, abs=1)
     assert late["p_late_margin_ps"] - early["p_late_margin_ps"] == pytest.approx(-100, abs=1)
     assert late["n_early_margin_ps"] > early["n_early_margin_ps"]
@@ -67,4 +79,4 @@ def test_missing_sample_fails():
     broken = waves()
     broken["s2d"] = np.zeros_like(TIME)
     with pytest.raises(ring.MeasurementError):
-        zones.margins(TIME, broken, 1.2, 200 * PS)
+        zones.margins(TIME, broken, 1.2, 200 * PS, NONE)

@@ -61,24 +61,35 @@ module homingtimer_logic_tb;
   bit stop_accepted;
   int expected_steps;
 
+  // Capture clock trees: each sample register's clock insertion less its data path's delay,
+  // applied as a shift of that sample's edge. A negative shift samples before the stop.
+  real capture_skew[3] = '{0.0, 0.0, 0.0};
+
   task automatic stop_at(input real stop_time, input real first_delay, input real second_delay,
                          input int bubble);
     logic [7:0] word;
     int         position;
+    real        lead;
 
-    #(stop_time);
+    lead = capture_skew[0] < 0.0 ? capture_skew[0] : 0.0;
+    #(stop_time + lead);
     if (!ring_on) return;
+    if (lead < 0.0) begin
+      sample0 = 1'b1;
+      #(-lead);
+      if (!ring_on) return;
+    end
     stop_accepted  = 1'b1;
     expected_steps = steps;
     position = (steps + 3) % 8;
     word = 8'h00;
     for (int j = 0; j < 4; j++) word[(position - j + 8) % 8] = 1'b1;
     if (bubble >= 0) word[bubble] = ~word[bubble];
-    sample0 = 1'b1;
+    if (lead == 0.0) sample0 <= #(capture_skew[0]) 1'b1;
     fine <= #(FINE_LATENCY) word ^ {8{chop_expected}};
     fork
-      #(first_delay) sample1 = 1'b1;
-      #(second_delay) sample2 = 1'b1;
+      #(first_delay + capture_skew[1]) sample1 = 1'b1;
+      #(second_delay + capture_skew[2]) sample2 = 1'b1;
     join
   endtask
 
@@ -176,7 +187,7 @@ module homingtimer_logic_tb;
   endfunction
 
   initial begin
-    int combination;
+    int combination, capture_cases;
     real second_delay;
 
     failures = 0;
@@ -207,6 +218,27 @@ module homingtimer_logic_tb;
                     prescaler_delays[a] + first_margins[c], second_delay);
             combination++;
           end
+
+    // Routed capture skews from the flow, each case at its corner's prescaler and counter delays
+    if (!$value$plusargs("capture_cases=%d", capture_cases))
+      $fatal(1, "no +capture_cases: the capture skews of the routed logic are not given");
+    for (int c = 0; c < capture_cases; c++) begin
+      real d_p, d_c, skew;
+      if (!$value$plusargs($sformatf("capture%0d_dp=%%f", c), d_p) ||
+          !$value$plusargs($sformatf("capture%0d_dc=%%f", c), d_c))
+        $fatal(1, "capture case %0d lacks its delays", c);
+      for (int k = 0; k < 3; k++) begin
+        if (!$value$plusargs($sformatf("capture%0d_%0d=%%f", c, k), skew))
+          $fatal(1, "capture case %0d lacks sample%0d's skew", c, k);
+        capture_skew[k] = skew;
+      end
+      foreach (first_margins[m])
+        foreach (second_margins[n])
+          for (int bin = 0; bin < 263; bin++)
+            convert(stop_in_bin(bin, fractions[(bin + c + m + n) % 3]), 1'b1, -1, d_p, d_c,
+                    d_p + first_margins[m], d_p + d_c + second_margins[n]);
+    end
+    capture_skew = '{0.0, 0.0, 0.0};
 
     // Single bubbles in the fine word
     for (int bin = 0; bin < 256; bin++)

@@ -167,7 +167,9 @@ residue against the comparator's latch ratio (doc/residue_sweep.md).
 | lsb_trim | searches ITRIM within its range for a 62.5 ps LSB on the ring loaded by its comparators and prescaler | lsb_trim, ring_lsb |
 | ring_start | enables the ring at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing and, with en held low, the rest current | ring_first_edge, ring_settling |
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
-| logic | the self-checking RTL sweep and the reset test in Icarus | logic_bench, logic_reset |
+| model | trims the extracted ring to within 2 % and takes its eight bins from 2 to 4.2 ns, finds the eight comparators' time offsets in both chop states by the comp_residue method, estimates the stage and bias noise from `.noise` of stage 1 in mid-transition, then builds the code density of 1 million hits with alternating chop; the nominal run carries the ring on over 16.8 ns for the transistor LSB | dnl, inl, model_lsb, dnl_nominal, jitter and dnl_stretch (stretch) |
+| logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
+| flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
 
 In the CI run of commit 5ed328e the two configurations ran side by side on 8 cores and took
 1,567 s, 26 minutes, from the start of the first to the end of the last (`.ci/run` prints the
