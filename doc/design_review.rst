@@ -38,7 +38,8 @@ Findings on the plan
        delay cell, on VDDD. The tdc bench measures the flop's clock-to-output delay on
        transistors at its corner and puts it on the counter clock's bridge.
      - ``tdc`` (``counter_flop_ps`` printed, intervals on both sides of position 12);
-       ``logic`` sweep of d_c, T1 and T2; flow slack *pending*.
+       ``logic`` sweep of d_c, T1 and T2; flow slack +0.0185 ns setup and +0.1278 ns hold (CI
+       run of commit 5545daf).
    * - R3
      - A stop at 16.3 ns read the wrapped count and coded below 8 with VALID.
      - serious
@@ -62,7 +63,8 @@ Findings on the plan
      - The DNL budget did not add up (a 5 ps residue alone gives a 7.1 ps bin sigma).
      - serious
      - Bin sigma 6.5 ps: stages and buffers 4.5 ps, residue 3.3 ps (target 3 ps).
-     - ``comp_residue``; ``dnl`` and ``inl`` in the model *pending*.
+     - ``comp_residue``; ``dnl`` and ``inl`` in the model: 0.37 and 0.64 LSB at ff_hot, the worst
+       of 10 seeds (CI run of commit 5545daf).
    * - R7
      - CI needed about 52 minutes of 8 cores.
      - serious
@@ -110,10 +112,15 @@ Findings of the second review
        the stop was sampled outside p's zone, so the code is 8 LSB high. d_cosim has no delay
        inside the logic, so no run shows it.
      - serious
-     - Not built yet. The rule for the flow: each sample[] tree's insertion delay, less its data
-       path's, enters the zone equations, and is bounded at both corners; the routed values are
-       then applied in the RTL and tdc benches.
-     - *pending* (``capture_clock_tree``)
+     - The flow now gives p a buffer and loads like the strobes', drives the counter's clock
+       through the same cell, and keeps repair buffers off the capture nets, so each capture
+       register's clock insertion less its data's arrival lies within -21.9 to +34.6 ps at slow
+       and -11.0 to +14.7 ps at fast (``make flow`` on commit 5545daf, routed, 5% derate; the
+       first cut of the flow had 176 to 213 ps). The routed values are in
+       logic/flow/capture_tree.csv; the RTL sweep shifts each sample by the ends of its range,
+       and the tdc bench applies the middle of the range on each sample's bridge.
+     - ``flow`` (capture skews printed); ``logic`` sweep, 0 failures of 18,796 with the routed
+       skews, 2,404 with the first cut's; ``tdc`` at every corner.
    * - S2
      - The T2 replica ran on VDDA while the counter runs on VDDD; with VDDA high and VDDD low the
        second N sample falls inside the aperture and reads the old N (16 LSB low).
@@ -276,7 +283,9 @@ Findings of the third reading, after the first cut
        -3.0, +0.5 and -1.4 ps at tt, ss_cold and ff_hot (``ring_start`` waveforms, schematic).
        The 1.25 ps budget is met at ss_cold only. The residual skews are the model's parameters.
        The planted circuit fault now swaps the new ring's kick compensation.
-     - ``ring_start``; the model (*pending*); the fault run in CI.
+     - ``ring_start``; the model, whose stage-0 skew on the drawn ring is 5.9, 0.2 and 5.5 ps at
+       tt, ss_cold and ff_hot without mismatch (doc/notes/stage_links.md); the fault run in CI,
+       and the planted stage-0 gating-width fault, caught by ``dnl_nominal`` (0.84 LSB at ss_cold).
    * - R18
      - The stretch rows had no pending entry, and a test case held a machine path.
      - minor
@@ -346,7 +355,7 @@ figures are the reviewer's, not the design's.
      - Comparators 0 and 4 see the ungated and gated pairs, and one sizing cannot match both.
      - minor
      - Both stage 0 bins are recorded separately (R17) for the model.
-     - ``ring_start``; the model (*pending*).
+     - ``ring_start``; the model (its bins come from the drawn ring's eight crossings).
    * - C8
      - The feedback wire of a one-row ring loads stage 3 only.
      - minor

@@ -26,66 +26,80 @@ trimmed bin.
 
 ## Results
 
-The figures below come from the CI run of commit 5ed328e (`.ci/run` on a fresh clone, which runs
+The figures below come from the CI run of commit 5545daf (`.ci/run` on a fresh clone, which runs
 `signoff run` on both configurations). The ring is simulated from its extracted layout (C only)
-and the other blocks from their schematics, with the logic in d_cosim. signoff/homingtimer.toml
-ended SIGNOFF OPEN: every transistor row is met at tt, ss_cold and ff_hot, both planted faults
-were caught, and the six open rows are those of the model and the flow, which are not built yet
-and stand in `signoff/pending`. signoff/tdc_ring.toml ended SIGNOFF PASS.
+and the other blocks from their schematics, with the logic in d_cosim; the model takes its
+parameters from those same netlists. signoff/homingtimer.toml ended SIGNOFF FAIL because two rows
+missed that were not yet in `signoff/pending`: tdc_codes at ff_hot and power. Both are listed
+there now, with their figures, so the verdict of this commit is SIGNOFF OPEN. The three planted
+faults of that configuration were caught. signoff/tdc_ring.toml ended SIGNOFF PASS.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
 | tdc_codes_typ | at most 1 LSB | 0.35 LSB | tt | extracted ring | met |
-| tdc_codes | at most 1 LSB | 1.00 LSB, no margin: intervals 2 to 6 one code low | ff_hot (tt 0.35, ss_cold 0.65) | extracted ring | met |
+| tdc_codes | at most 1 LSB | 1.35 LSB: intervals 2 to 8 one code low | ff_hot (tt 0.35, ss_cold 0.65) | extracted ring | missed, pending |
 | tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
-| power | at most 3 mW | 2.79 mW (0.47 mW of it a logic estimate) | tt | extracted ring, Liberty estimate | met |
-| lsb_trim | 61.25 to 63.75 ps | 62.44 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
-| ring_lsb | 61.25 to 63.75 ps | 62.44 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
-| ring_first_edge | at most 200 ps | 190.7 ps | ss_cold (tt 181.4, ff_hot 177.5) | extracted ring | met |
-| ring_settling | at most 2 % | 0.33 % | ff_hot (tt 0.20, ss_cold 0.05) | extracted ring | met |
+| power | at most 3 mW | 4.86 mW: 2.32 mW analog, 2.54 mW logic estimate from the flow | tt | extracted ring, flow estimate | missed, pending |
+| lsb_trim | 61.25 to 63.75 ps | 62.46 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
+| ring_lsb | 61.25 to 63.75 ps | 62.46 to 62.59 ps | ss_cold | extracted ring | met |
+| ring_first_edge | at most 200 ps | 188.8 ps | ss_cold (tt 181.5, ff_hot 177.5) | extracted ring | met |
+| ring_settling | at most 2 % | 0.33 % | ff_hot (tt 0.20, ss_cold 0.04) | extracted ring | met |
 | comp_residue | sigma at most 5 ps | 2.13 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
-| dnl, inl, model_lsb | 0.4 LSB, 1 LSB, 3 % | not built | | model | open |
-| jitter, dnl_stretch (stretch) | 0.15 LSB, 0.25 LSB | not built | | model | printed only |
-| logic_bench | 0 failures | 0 of 10,380 conversions | | RTL | met |
+| dnl | at most 0.4 LSB | 0.37 LSB | ff_hot (tt 0.34, ss_cold 0.27), worst of 10 seeds | model | met |
+| inl | at most 1 LSB | 0.64 LSB | ff_hot (tt 0.45, ss_cold 0.37), worst of 10 seeds | model | met |
+| model_lsb | at most 3 % | 0.058 % | ff_hot (tt 0.004, ss_cold 0.016) | model against extracted ring | met |
+| dnl_nominal | at most 0.4 LSB | 0.10 LSB | ss_cold, no mismatch | model | met |
+| jitter (stretch) | at most 0.15 LSB | 0.34 LSB | ff_hot (tt 0.25, ss_cold 0.09) | model, estimate from .noise | missed, gates nothing |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.37 LSB, 8 of 30 seeds outside | ff_hot | model | missed, gates nothing |
+| logic_bench | 0 failures | 0 of 18,796 conversions, routed capture skews included | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow | open |
+| flow_route | 0 | 0 | | routed logic | met |
+| flow_setup | at least 0 ns | +0.0185 ns | slow, 5 % derate | routed logic | met |
+| flow_hold | at least 0 ns | +0.1278 ns | slow and fast, 5 % derate | routed logic | met |
 | tdc_ring drc, lvs | zero errors, match | clean, 112 devices and 14 ports match | | drawn layout | met |
 
 A code one off reads exactly 1 LSB, because the test intervals sit at bin centres. At ff_hot the
-ring still runs about 0.5 to 0.85 LSB behind its trimmed rate after the first 4 ns
-(doc/notes/bias_recovery.md), so tdc_codes holds there with no margin.
+bin runs 0.3 % longer over the whole range than in the 2 to 5 ns window that the trim sees, as the
+bias recovers from the ring's start, so the late intervals code one low; with the offset's
+uncertainty that makes 1.35 LSB (doc/notes/tdc_codes_ff_hot.md). The model shows the same drift
+as an INL that falls by about 0.7 LSB over the range at ff_hot (doc/dnl_inl.png). The power row
+misses because the flow's estimate of the logic is 2.54 mW, five times the hand estimate it
+replaced (doc/notes/logic_power.md). The jitter estimate is set by the bias lines' noise, which
+every stage shares (doc/notes/jitter_bias_noise.md).
 
-The crossing corners (ss and ff at the other supply and temperature ends, sf, fs, and VDDA and
-VDDD at opposite extremes) were run once outside CI with `make crossings` on commit 7b12cfa, the
-ring extracted as in the sign-off (doc/crossings.md). No figure misses there. The least margins
-are the code error at both splits with VDDA at 1.32 V and VDDD at 1.08 V (1.00 LSB, at the
-limit) and the first edge at ss 1.08 V 85 C (188.5 ps). The design review
-(doc/design_review.rst) lists the budgets that the second cut misses: the unstarved stage is 54.0
-ps at ss 1.08 V against 52 ps, stage 0's bins are up to 4.5 ps off the mean against 1.25 ps, the
-starve devices leave saturation at the top of the ITRIM range, and two double-sampling margins
-fall 2.2 and 6.8 ps short of the full 65 ps aperture.
+The crossing corners were run once outside CI with `make crossings` on commit 7b12cfa, before the
+capture skews and the flow's figures existed (doc/crossings.md). No figure missed there. The design
+review (doc/design_review.rst) lists the budgets that the design misses: the unstarved stage is
+54.0 ps at ss 1.08 V against 52 ps, stage 0's bins are up to 5.9 ps off the others on the drawn
+ring against 1.25 ps (doc/notes/stage_links.md), the starve devices leave saturation at the top of
+the ITRIM range, and two double-sampling margins fall 2.2 and 6.8 ps short of the full 65 ps
+aperture.
 
 ## Key parameters
 
-From the same CI run (extracted ring, other blocks schematic) except where a row names another
-run; min and max are over tt, ss_cold and ff_hot.
+From the same CI run (extracted ring, other blocks schematic, model on those netlists) except
+where a row names another run; min and max are over tt, ss_cold and ff_hot. doc/datasheet.md
+has the full table and the curves.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| LSB after trim (lsb_trim) | 62.44 (ff_hot) | 62.51 | 62.59 (ss_cold) | ps |
+| LSB after trim (lsb_trim) | 62.46 (ff_hot) | 62.54 | 62.59 (ss_cold) | ps |
 | ITRIM for a 62.5 ps LSB (lsb_trim) | 4.42 (ff_hot) | 14.0 | 54.6 (ss_cold) | uA |
 | ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
 | STOP at START code (tdc) | 2 (ff_hot) | 2 | 3 (ss_cold) | LSB |
 | Range from START before OVER (tdc) | 15.77 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns |
-| First ring edge after en (ring_start) | 177.5 (ff_hot) | 181.4 | 190.7 (ss_cold) | ps |
+| DNL, worst of 10 seeds (model) | 0.27 (ss_cold) | 0.34 | 0.37 (ff_hot) | LSB |
+| INL, worst of 10 seeds (model) | 0.37 (ss_cold) | 0.45 | 0.64 (ff_hot) | LSB |
+| Accumulated jitter at full range, estimate (model) | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms |
+| First ring edge after en (ring_start) | 177.5 (ff_hot) | 181.5 | 188.8 (ss_cold) | ps |
 | Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
-| Power, full-range conversion, logic estimate included (tdc) | 2.65 (ss_cold) | 2.79 | 3.20 (ff_hot, the row holds at tt only) | mW |
+| Analog power, full-range conversion (tdc) | 2.18 (ss_cold) | 2.32 | 2.73 (ff_hot) | mW |
+| Logic power, full-range conversion (flow estimate, typical) | | 2.54 | | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
-| Prescaler d_p (`make blocks`, schematic) | 77.7 (ff_hot) | 109.7 | 174.5 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1516.7 | | um2 |
 
-CODE, VALID and OVER are loaded on the third RCLK rising edge after the last sample has passed a
-two-register synchroniser, so at most four RCLK periods after the stop plus about 2 ns.
+CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
+periods after the stop plus about 2 ns.
 
 ## Signal interface
 
@@ -117,7 +131,7 @@ flop's clock-to-output delay at the corner) and the model `homingtimer_cosim_mod
 | tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
 | tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |
 | tdc_prescaler | analog/tdc_prescaler.spice | not drawn | none | none | none |
-| homingtimer_logic | logic/homingtimer_logic.sv | flow not run | none | none | none |
+| homingtimer_logic | logic/homingtimer_logic.sv | stock OpenROAD flow (`make flow`, the `flow` bench), routed with 0 violations | the flow's own parasitics, read by OpenSTA | the flow's detailed-route check | not run (the flow's `make lvs` fails as installed) |
 
 ![tdc_ring layout](doc/ring_layout.png)
 
@@ -149,17 +163,25 @@ not built yet. There are two configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/homingtimer.toml | models | the whole TDC on transistors, the ring extracted from its layout and the other blocks from their schematics, the logic in d_cosim |
+| signoff/homingtimer.toml | models | the whole TDC on transistors, the ring extracted from its layout and the other blocks from their schematics, the logic in d_cosim; the model; the RTL benches and the logic's flow |
 | signoff/tdc_ring.toml | analog | the drawn ring: DRC, LVS, extraction and ring_lsb on the extracted ring with the schematic bias, comparators and prescaler as loads |
+
+The planted faults are patches in tests/faults/ that signoff applies to a copy: the N zone ending two
+positions early in the logic (caught by logic_bench), the ring's kick compensation gates swapped
+(ring_settling), stage 0's gating NMOS at 2u for 20u (dnl_nominal, 0.84 LSB at ss_cold in the CI
+run of commit 5545daf) and, in signoff/tdc_ring.toml, two phase wires swapped in the layout (LVS).
 
 ## Benches
 
-Each bench prints `name = number` lines. The tdc, lsb_trim, ring_start and logic benches are
+Each bench prints `name = number` lines. The tdc, lsb_trim, ring_start, model, logic and flow benches are
 Python commands that simulate through the netlists signoff hands them; comp_residue is a plain
 deck. Outside CI, `make blocks` runs the edge gate and prescaler decks, `make zones` the
 double-sampling margins in one whole-TDC conversion a corner, `make bias-op` the bias operating
-points, `make crossings` the crossing corners (doc/crossings.md) and `make residue-sweep` the
-residue against the comparator's latch ratio (doc/residue_sweep.md).
+points, `make crossings` the crossing corners (doc/crossings.md), `make residue-sweep` the
+residue against the comparator's latch ratio (doc/residue_sweep.md), `make lsb-sweep` the LSB
+against ITRIM (design/lsb_itrim.csv, doc/lsb_itrim.png) and `make flow` the logic's flow, which
+writes the capture skews and the logic power that the RTL and tdc benches read
+(logic/README.md).
 
 | Bench | What it does | Rows |
 |---|---|---|
@@ -171,14 +193,26 @@ residue against the comparator's latch ratio (doc/residue_sweep.md).
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
 
-In the CI run of commit 5ed328e the two configurations ran side by side on 8 cores and took
-1,567 s, 26 minutes, from the start of the first to the end of the last (`.ci/run` prints the
-figure). In signoff/homingtimer.toml the spec group took 1,403 s and its faults 163 s; in
-signoff/tdc_ring.toml the spec group took 401 s. The whole `.ci/run`, installation, build and
-tests included, took 26.5 minutes. The tdc bench is the longest: 113 minutes of ngspice CPU over
-the three corners, and comp_residue 59 minutes over its 90 runs (`python3 benches/cpu_times.py
-build/signoff/homingtimer/spec`, deck times taken from their files, so they count waiting for a
-core).
+In the CI run of commit 5545daf the spec group of signoff/homingtimer.toml took 1,927 s and its
+faults 401 s, 38.8 minutes in all, with signoff/tdc_ring.toml running beside it on the same 8
+cores. That is over the 30 minutes that the whole sign-off is meant to take. The model bench adds
+58.6 minutes of CPU over its 33 runs (about 75 s a seeded run and 200 s a nominal run, which also
+carries the ring over the whole range), and its planted fault reruns one nominal run. The bench
+order now starts the tdc, model and flow benches first, so the short runs fill the cores at the
+end; the cuts still to make are in the model's seeded trim and in the tdc bench's eleven
+conversions a corner. CPU time by bench (`python3 benches/cpu_times.py
+build/signoff/homingtimer/spec`; deck times are taken from their files, so they count waiting for
+a core):
+
+| Bench | Runs | CPU time (min) |
+|---|---|---|
+| tdc | 3 | 132.2 |
+| comp_residue | 90 | 67.5 |
+| model | 33 | 58.6 |
+| flow | 1 | 4.7 |
+| ring_start | 3 | 3.9 |
+| lsb_trim | 3 | 2.7 |
+| logic | 1 | 0.7 |
 
 ## Layout of the repository
 

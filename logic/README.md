@@ -73,10 +73,30 @@ Every adc_bridge and dac_bridge needs its delays and edges set in the same way (
 
 | Bench | Checks | Figure |
 |---|---|---|
-| `tb/homingtimer_logic_tb.sv` | 10,380 conversions against a behavioural ring, prescaler and counter clock: every bin up to 262 and stops at 15.9, 16.0 and 16.3 ns and none, for d_p of 0, 50 and 100 ps, d_c of 0, 300 and 585 ps, T1 of 230 and 275 ps and T2 of D + 65 and D + 185 ps, in both chop states; 768 conversions with one flipped fine bit, which may move the code by one; the connection flag at each capture; half-gray reads across every junction | `failures`, `conversions` |
+| `tb/homingtimer_logic_tb.sv` | 18,796 conversions against a behavioural ring, prescaler and counter clock: every bin up to 262 and stops at 15.9, 16.0 and 16.3 ns and none, for d_p of 70, 150 and 240 ps, d_c of 0, 300 and 445 ps, T1 of d_p + 70 and d_p + 115 ps and T2 of D + 65 and D + 185 ps, in both chop states; every bin again with the routed capture skews of logic/flow/capture_tree.csv at both ends of their range, at the flow's slow and fast corners; 768 conversions with one flipped fine bit, which may move the code by one; the connection flag at each capture; half-gray reads across every junction | `failures`, `conversions` |
 | `tb/homingtimer_reset_tb.sv` | every output bit after POR_N and RST_N, with the fine word unknown | `reset_unknowns` |
 
 The bench makes p unknown for 65 ps around each change (the sampling aperture), so a capture of p too close to its edge shows up as a failure.
+
+## Flow
+
+`make flow` (benches/flow.py) runs the stock OpenROAD flow for ihp-sg13g2 on `homingtimer_logic`
+with the constraints and scripts in `flow/`, at the slow and fast Liberty corners with a 5% derate,
+in build/flow on two threads (about four minutes). It prints the routing violations, the worst
+setup and hold slack, each capture register's clock insertion less its data's arrival, the
+counter's clock-to-output delay and the logic power at typical, and writes the capture skews to
+`flow/capture_tree.csv` and the power to `flow/logic_power.csv`, which the RTL sweep and the tdc
+bench read. In the sign-off the same script runs as the `flow` bench and writes neither file.
+
+| Clock | Port | Period | Tree |
+|---|---|---|---|
+| pclk (falling edge) | pclk | 1 ns | one sg13g2_buf_4 beside the port and one inverter |
+| sample0, sample1, sample2 | sample0..2 | 1 ns for the capture paths | one sg13g2_buf_4 each, dummy loads to eight clock pins |
+| rclk | rclk | 4 ns | built by the flow (sg13g2_buf_2) |
+| rst_n (chop register) | rst_n | 40 ns | stopped at the clear gate |
+
+The capture paths from the counter and from p into the sample registers are bounded by
+set_max_delay and set_min_delay, and every other crossing is asynchronous.
 
 ## Limits
 

@@ -1,0 +1,154 @@
+# homingtimer datasheet
+
+homingtimer is one channel of an 8-bit time-to-digital converter for the SPAD readout of a direct
+time-of-flight ranging chip, on IHP SG13G2 at 1.2 V. It measures the time from a START edge (the
+laser shot) to the first STOP edge after it (a SPAD event) in steps of 62.5 ps over 16 ns, about
+2.4 m of range. The fine code comes from the state of a four-stage current-starved
+pseudo-differential ring, latched by eight chopped StrongARM comparators; the coarse count is a
+TSPC prescaler bit and a 4-bit half-gray counter, sampled twice. The LSB is set by a static trim
+current.
+
+## Block diagram
+
+```
+ ITRIM -->[ tdc_bias ]--vbn,vbp-->[ tdc_ring: 4 stages, 8 phase buffers ]--ph[7:0]-->[ 8 x tdc_comparator ]--q[7:0]--+
+                   |                ^ en, en_b        | ph0                          ^ strobe     ^ chop              |
+ START -->[ tdc_edge_gate ]---------+                 v                              |            |                   v
+ STOP  -->[  (vbn, vbp)   ]--strobe-------------------------------------------------+    +--------+--[ homingtimer_logic ]
+          [               ]--sample[2:0]------------------------------------------------------------>[ counter, capture,  ]--> CODE[7:0], VALID, OVER
+          [               ]<--range_end, done--------------------------------------------------------[ correction         ]<-- RCLK, RST_N, POR_N
+                                    [ tdc_prescaler ]--p (1 GHz)------------------------------------>[                    ]
+```
+
+## Pins
+
+| Pin | Direction | Supply | Description |
+|---|---|---|---|
+| VDDA | supply | 1.2 V | bias, ring, phase buffers, comparators, edge gate, prescaler |
+| VDDD | supply | 1.2 V | logic and the standard cells between logic and analog nets |
+| VSS | ground | | common ground |
+| ITRIM | input | VDDA | trim current sunk into the bias diode; sets the LSB |
+| START | input | VDDA | rising edge starts a conversion once RST_N has risen |
+| STOP | input | VDDA | the first rising edge after START is converted; edges before START, a level held across START and later edges are ignored |
+| POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
+| RST_N | input | VDDD | low between conversions; each rising edge arms a conversion and toggles the chop state |
+| RCLK | input | VDDD | readout clock |
+| CODE[7:0] | output | VDDD | binary timestamp |
+| VALID | output | VDDD | CODE holds a conversion |
+| OVER | output | VDDD | no STOP came before the end of the range (CODE reads 255) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| ITRIM (pin range) | 3.2 | 16 | 80 | uA |
+| RCLK | | 250 | | MHz |
+| START and STOP edges, 10 to 90 % | | 50 | | ps |
+
+RST_N must stay high from START until CODE has loaded, 16 ns plus the readout (four RCLK
+periods and about 2 ns) at most.
+
+The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and
+ff_hot (ff, 1.32 V, 85 C, passives bcs), with VDDD equal to VDDA. The crossing corners (ss and ff
+at the other supply and temperature ends, sf, fs, and VDDA and VDDD at opposite extremes) were run
+once outside CI (doc/crossings.md). The ITRIM pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C,
+which leaves a trim DAC on VDDA 0.49 V.
+
+## Electrical characteristics
+
+Min and max are over the corners tt, ss_cold and ff_hot, and typ is tt. Each figure comes from the
+CI run of commit 5545daf; the view column says whether it is the whole TDC on transistors with
+the ring extracted from its layout (extracted), a block on its schematic (schematic), the model
+on those netlists (model) or the routed logic (flow).
+
+| Parameter | Min | Typ | Max | Unit | Bench, view |
+|---|---|---|---|---|---|
+| Resolution | | 8 | | bits | |
+| LSB after trim | 62.46 (ff_hot) | 62.54 | 62.59 (ss_cold) | ps | lsb_trim, extracted |
+| ITRIM for a 62.5 ps LSB | 4.42 (ff_hot) | 14.0 | 54.6 (ss_cold) | uA | lsb_trim, extracted |
+| Mean bin over the full range, at that ITRIM | 62.57 (tt) | 62.57 | 62.68 (ff_hot) | ps | model (nominal run), extracted |
+| Range from START before OVER | 15.77 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns | tdc, extracted |
+| Code of a STOP at START | 2 (ff_hot) | 2 | 3 (ss_cold) | LSB | tdc, extracted |
+| Start offset (STOP path less START path) | -234 (ss_cold) | -172 | -141 (ff_hot) | ps | tdc, extracted |
+| Code error of eight intervals, start offset subtracted | 0.35 (tt) | 0.35 | 1.35 (ff_hot) | LSB | tdc, extracted |
+| DNL, worst of 10 mismatch seeds | 0.27 (ss_cold) | 0.34 | 0.37 (ff_hot) | LSB | model |
+| INL, worst of 10 mismatch seeds | 0.37 (ss_cold) | 0.45 | 0.64 (ff_hot) | LSB | model |
+| DNL without mismatch | 0.10 (ss_cold) | 0.15 | 0.25 (ff_hot) | LSB | model |
+| Comparator residue sigma, chopped, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps | comp_residue, schematic |
+| Accumulated jitter at full range, estimate | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms | model, from .noise |
+| Ranging peak error, no mismatch, worst of five targets | 15.2 (tt) | 15.2 | 32.6 (ff_hot) | ps | model |
+| Ranging peak error, worst of 10 seeds and five targets | 83 (tt) | 83 | 153 (ss_cold) | ps | model |
+| First ring edge after en | 177.5 (ff_hot) | 181.5 | 188.8 (ss_cold) | ps | ring_start, extracted |
+| Third-cycle period error | 0.04 (ss_cold) | 0.20 | 0.33 (ff_hot) | % | ring_start, extracted |
+| Analog power, full-range conversion | 2.18 (ss_cold) | 2.32 | 2.73 (ff_hot) | mW | tdc, extracted |
+| Logic power, full-range conversion | | 2.54 | | mW | flow estimate, typical Liberty |
+| Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA | ring_start, extracted |
+| Conversion latency, STOP to CODE | | | 4 RCLK periods + 2 ns | | tdc, extracted |
+| Ring and buffers area | | 1516.7 | | um2 | drawn layout |
+
+Two rows of the specification are missed. The code error reaches 1.35 LSB at ff_hot, because the
+bin there grows by 0.3 % over the range as the bias recovers from the ring's start, while the
+trim sees only the first 5 ns (doc/notes/tdc_codes_ff_hot.md). The power at tt is 4.86 mW
+against 3 mW, most of the excess being the logic as the flow estimates it
+(doc/notes/logic_power.md). The jitter estimate misses its 0.15 LSB stretch goal at tt and
+ff_hot; it is set by the bias lines' noise, which all stages share
+(doc/notes/jitter_bias_noise.md).
+
+The ranging peak error is the error of the centroid of a histogram of 20,000 returns with a
+150 ps rms spread over 20,000 ambient counts, for targets at 0.3, 0.9, 1.5, 2.1 and 2.35 m,
+with the model's DNL, INL and jitter and chop alternating. It has no row. The 2.35 m target lies
+within a few codes of the range end, where the centroid's window is cut, so the worst figures are
+an upper bound for targets inside the range.
+
+## Conversion timing
+
+A conversion runs as follows.
+
+1. POR_N is low once after power-up, which clears the logic and sets the chop state to 0.
+2. RST_N rises and arms the edge gate. Each rise toggles the chop state, so successive
+   conversions alternate their comparators' input polarity, and a ranging histogram built over
+   many conversions averages each comparator's offset over both states.
+3. START rises. The ring starts from its rest state, and its first edge follows en by less than
+   200 ps; the first few periods settle within 2 % of the trimmed period.
+4. The first STOP edge after START fires the comparators and the three samples of the coarse
+   count. The ring stops when the last sample is taken, or at the end of the range (OVER).
+5. done, raised by the last sample, passes a two-register synchroniser and one more register on
+   RCLK, and the fourth RCLK rising edge after it loads CODE, VALID and OVER, at most four RCLK
+   periods and about 2 ns after the STOP. They hold until RST_N falls.
+
+The code counts LSBs from START, less a fixed alignment that puts a STOP at START between codes 0
+and 4. The start offset at each corner is in the table above; ranging software subtracts it, as
+the tdc bench does.
+
+## Layout
+
+The ring and its phase buffers are the drawn core: 46.2 by 32.8 um, 1516.7 um2, drawn by
+`layout/ring.py` (`make layout`), clean in the kit's KLayout DRC deck and matched by netgen
+through signoff (112 devices, 14 ports). The other blocks are schematic.
+
+![tdc_ring layout](ring_layout.png)
+
+## Curves
+
+Code against interval at the three corners, start offset subtracted (tdc bench, extracted ring,
+CI run of commit 5545daf; `doc/plot_transfer.py`):
+
+![code against interval](tdc_transfer.png)
+
+DNL and INL of the worst seed, and the histogram of a target at 1.5 m for that seed (model bench,
+CI run of commit 5545daf, ff_hot seed 8; `doc/plot_dnl.py --worst`). The first bin is the
+widest, and the INL falls by about 0.7 LSB over the range as the bin grows:
+
+![DNL and INL of the worst seed](dnl_inl.png)
+
+LSB against ITRIM at the three corners (`make lsb-sweep` on the extracted ring, run outside CI on
+the design of commit 5545daf; `doc/plot_lsb_itrim.py`):
+
+![LSB against ITRIM](lsb_itrim.png)
+
+Chopped residue and unchopped offset against the comparator's latch-to-input width ratio
+(`make residue-sweep`, schematic; doc/residue_sweep.md):
+
+![residue sweep](residue_sweep.png)
