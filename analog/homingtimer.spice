@@ -93,4 +93,13 @@ xbdone done_a done_l VDDD VSS sg13g2_buf_1
 xwstrobe strobe VSS cparasitic c=10f
 xwchop chop_a VSS cparasitic c=10f
 xwchopb chop_b VSS cparasitic c=10f
+* phase routes to the comparator bank and the prescaler, 28 um of Metal2/3 each (design/phase_routes.py)
+xwph0 ph0 VSS cparasitic c=4f
+xwph1 ph1 VSS cparasitic c=4f
+xwph2 ph2 VSS cparasitic c=4f
+xwph3 ph3 VSS cparasitic c=4f
+xwph4 ph4 VSS cparasitic c=4f
+xwph5 ph5 VSS cparasitic c=4f
+xwph6 ph6 VSS cparasitic c=4f
+xwph7 ph7 VSS cparasitic c=4f
 .ends homingtimer

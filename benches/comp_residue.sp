@@ -17,8 +17,9 @@ xa1 ma ba vdda 0 vdda 0 bench_inverter
 xa2 pha ma vdda 0 vdda 0 bench_inverter_out
 xb1 mb bb vdda 0 vdda 0 bench_inverter
 xb2 phb mb vdda 0 vdda 0 bench_inverter_out
-xwa pha 0 cparasitic c=3f
-xwb phb 0 cparasitic c=3f
+* phase routes, as on the chip (design/phase_routes.py)
+xwa pha 0 cparasitic c=4f
+xwb phb 0 cparasitic c=4f
 
 * strobe through a kit buffer
 vss1 sst 0 pulse(0 {vdd} {tedge+skew} 62.5p 62.5p 2n 4n)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: ring bins, comparator offsets and stage noise at one corner and seed, then the
 code-density DNL and INL, the accumulated jitter, the model LSB against the extracted ring and a
-ranging-histogram peak error."""
+ranging-histogram peak error for each target distance."""
 
 import os
 import re
@@ -21,10 +21,12 @@ BINS_END_NS = 4.2
 FULL_END_NS = 16.8
 TRIM_TOLERANCE = 0.02
 TRIM_STEPS = 3
-TARGETS_M = (0.3, 0.9, 1.5, 2.1, 2.35)
-SHOWN_TARGET = 2
+# A target counts as inside the range when the 17 codes of its centroid window all lie in codes
+# 1 to 255 at the nominal LSB (model.inside_range). The others are printed apart as the range
+# end, where the cut window pulls the peak.
+TARGETS_M = (0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.35)
+SHOWN_TARGET_M = 1.5
 PULSE_SIGMA = 150e-12
-LIGHT_M_PER_S = 299792458.0
 STAGE_DEVICE = re.compile(r"^X(PS|NS|PD|ND|PM|NM|HP|HN|PK|NK)_([ab])?1$")
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -185,14 +187,22 @@ def main():
     dnl, inl = model.dnl_inl(counts)
     model_lsb = np.mean([(e[-1] - e[0]) / (model.CODES - 1) for e in edges_by_chop.values()])
 
-    # ranging histogram
-    targets = [2 * distance / LIGHT_M_PER_S + times[0] for distance in TARGETS_M]
-    errors = [model.peak_error(edges_by_chop, edge_sigma, target, PULSE_SIGMA) for target in targets]
-    peak = max(errors, key=abs)
-    shown = model.ranging_histogram(edges_by_chop, edge_sigma, targets[SHOWN_TARGET], PULSE_SIGMA)
+    # ranging histograms
+    inside, ends = model.split_targets(TARGETS_M, LSB)
+    if len(ends) != 1:
+        raise model.ModelError(f"targets split as {inside} inside and {ends} at the range end")
+    errors = {distance: model.peak_error(edges_by_chop, edge_sigma,
+                                         model.round_trip(distance) + times[0], PULSE_SIGMA,
+                                         whole=True)
+              for distance in inside}
+    range_end = model.peak_error(edges_by_chop, edge_sigma, model.round_trip(ends[0]) + times[0],
+                                 PULSE_SIGMA)
+    peak = model.worst_signed(list(errors.values()))
+    shown = model.ranging_histogram(edges_by_chop, edge_sigma,
+                                    model.round_trip(SHOWN_TARGET_M) + times[0], PULSE_SIGMA)
     seed = os.environ.get("SIGNOFF_SEED") or "nominal"
     with open(folder / "histogram.csv", "w") as table:
-        table.write(f"# target={TARGETS_M[SHOWN_TARGET]} m, corner={corner}, seed={seed}, "
+        table.write(f"# target={SHOWN_TARGET_M} m, corner={corner}, seed={seed}, "
                     "run=model bench, extracted ring\n")
         table.write("bin,count\n")
         for code, count in enumerate(shown[:model.CODES]):
@@ -221,6 +231,12 @@ def main():
     print(f"stage_jitter_fs = {stage_sigma * 1e15:.2f}")
     print(f"bias_jitter_fs = {bias_sigma * 1e15:.2f}")
     print(f"jitter_lsb = {accumulated / LSB:.4f}")
+    print("# peak errors per target are signed, histogram peak less target")
+    for distance, error in errors.items():
+        print(f"{model.target_name(distance)} = {error * 1e12:.3f}")
+    print(f"# range end target {ends[0]:g} m, its centroid window cut")
+    print(f"peak_error_range_end_ps = {range_end * 1e12:.3f}")
+    print("# peak_error_ps and _mm are the largest magnitude over the targets inside the range")
     print(f"peak_error_ps = {abs(peak) * 1e12:.3f}")
     print(f"peak_error_mm = {abs(peak) * 1e12 * model.LIGHT_MM_PER_PS:.3f}")
 

@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from homingtimer import capture_tree, ring, spice  # noqa: E402
-from homingtimer.tdc import (MISSING, Conversion, code_from_bits, nonmonotonic,  # noqa: E402
-                             start_offset, worst_code_error)
+from homingtimer.tdc import (MISSING, PAIRS, PLAN, Conversion, code_error,  # noqa: E402
+                             code_from_bits, fraction_in_bin, nonmonotonic, plan_intervals,
+                             transition_offset, worst_code_error)
 
 LSB = 62.5e-12
 COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
@@ -29,11 +30,17 @@ T_START = 4e-9           # after POR_N and up to two RST_N pulses
 DONE_BY = 3e-9
 LOAD_EDGE = 4            # done passes three registers, the fourth RCLK rise loads CODE
 READ_AFTER = 1e-9        # load edge to the end of the transient
-FIRST_CODE = 6
-CODE_STEP = 35           # all eight fine codes, N positions 2 to 15, the last in the top eight
-LATE = 0.85              # the last interval late in N's position 11, the N zone's edge
 AFTER_RANGE = 16.5e-9
+OFFSET_LOW = 0.5 * LSB   # the bisection's first stop, clear of START's flop aperture
+OFFSET_STEPS = 4         # a sixteenth of an LSB
+HOLD_STOP = 3            # the plan's interval whose transient holds STOP high across START
+EARLY_STOP = 5           # and the one whose first STOP rises 100 ps before START
 
+# Placement of the test intervals, the start offset measured on this design in earlier runs of
+# this bench. The intervals never move with the offset that a run measures, so an error in that
+# offset shows in code_error_lsb.
+PLACEMENT = {"tt": -150e-12, "ss_cold": -190e-12, "ff_hot": -140e-12}
+PLACEMENT_BY_PROCESS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "tt", "fs": "tt"}
 
 
 def pulse_pwl(edges, high):
@@ -67,7 +74,7 @@ def readout_end(stop_time):
     return first + (LOAD_EDGE - 1) * RCLK_PERIOD + READ_AFTER
 
 
-def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False):
+def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False, early_stop=1.5e-9):
     vdd = float(os.environ["SIGNOFF_VDD"])
     skews = capture_tree.skew_at(capture_tree.read(CAPTURE_TREE), os.environ["SIGNOFF_CORNER"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
@@ -76,7 +83,8 @@ def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=Fals
 
     # one RST_N rise gives chop 1, two give chop 0
     reset = [(1.5e-9, 1)] if chop else [(1.0e-9, 1), (1.8e-9, 0), (2.6e-9, 1)]
-    stops = [(T_START - 1.5e-9, 1), (T_START - 1.0e-9, 0)]
+    # a STOP before START, ignored; at 100 ps it is still high when START rises
+    stops = [(T_START - early_stop, 1), (T_START - early_stop + 0.5e-9, 0)]
     if hold_stop:
         stops += [(T_START - 0.5e-9, 1), (T_START + 0.5e-9, 0)]
     stops += [(stop_time, 1), (stop_time + 0.5e-9, 0), (stop_time + 1.5e-9, 1), (stop_time + 2e-9, 0)]
@@ -127,12 +135,12 @@ tran 5p {end:.6e} 0 {MAX_STEP}
 
 
 def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_stop=False,
-                   expect_over=False, power=False):
+                   early_stop=1.5e-9, expect_over=False, power=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop_time = T_START + interval
     end = readout_end(stop_time)
-    deck = conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop)
+    deck = conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop, early_stop)
     deck += f"let tend = {end - 0.1e-9:.6e}\n"
     for k in range(8):
         deck += f"meas tran b{k} find v(code{k}) at=$&tend\n"
@@ -213,6 +221,13 @@ def logic_power(path=LOGIC_POWER):
     return value * 1e-3
 
 
+def placement():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in PLACEMENT:
+        corner = PLACEMENT_BY_PROCESS.get(os.environ.get("SIGNOFF_PROCESS", ""), "tt")
+    return PLACEMENT[corner]
+
+
 def main():
     header, netlist = spice.header_and_netlist()
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -222,51 +237,80 @@ def main():
     itrim_ua, trimmed_ps, _ = ring.trim(header, netlist, work / "trim", target_ps=LSB * 1e12,
                                         rel_tol=0.001, max_step=MAX_STEP)
     itrim = itrim_ua * 1e-6
-    lsb = LSB
     dclk = flop_delay(header, work / "flop")
-    print(f"itrim_ua = {itrim * 1e6:.4f}")
+    print(f"itrim_ua = {itrim_ua:.4f}")
     print(f"counter_flop_ps = {dclk * 1e12:.2f}")
 
-    def convert(args):
-        name, interval, chop, options = args
+    # test intervals at fixed times, one transient each
+    jobs = []
+    for index, interval in enumerate(plan_intervals(placement(), LSB)):
+        options = {"hold_stop": index == HOLD_STOP}
+        if index == EARLY_STOP:
+            options["early_stop"] = 100e-12
+        jobs.append((f"interval_{index}", interval, index % 2, options))
+    jobs.append(("after_range", AFTER_RANGE, 0, {"expect_over": True, "power": True}))
+    jobs.sort(key=lambda job: -job[1])
+
+    def convert(job):
+        name, interval, chop, options = job
         return run_conversion(header, netlist, itrim, dclk, interval, chop, work / name, **options)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        first, second = pool.map(convert, [("offset_a", 0.0, 0, {}), ("offset_b", 0.5 * lsb, 1, {})])
-        try:
-            offset = start_offset(first, second, lsb)
-            offset_error = None
-        except ValueError as error:
-            # the intervals still run, from the first conversion alone, and every code error
-            # then counts full scale
-            offset_error = str(error)
-            offset = first.interval - (first.code + 0.5) * lsb
-        jobs = []
-        for index in range(8):
-            code = FIRST_CODE + CODE_STEP * index
-            interval = offset + (code + (LATE if index == 7 else 0.5)) * lsb
-            jobs.append((f"interval_{index}", interval, index % 2, {"hold_stop": index == 3}))
-        jobs.append(("after_range", AFTER_RANGE, 0, {"expect_over": True, "power": True}))
-        # longest transients first, so the four workers finish together
-        jobs.sort(key=lambda job: -job[1])
-        conversions = list(pool.map(convert, jobs))
+    # Start offset by bisection, in one chop state so that one comparator owns the transition.
+    # Its conversions are short and run one after another on one worker beside the intervals.
+    def bisect():
+        count = []
 
-    for name, conversion in zip([j[0] for j in jobs], conversions):
+        def offset_runs(intervals):
+            runs = []
+            for interval in intervals:
+                runs.append(convert((f"offset_{len(count)}", interval, 0, {})))
+                count.append(interval)
+            return runs
+
+        return transition_offset(offset_runs, OFFSET_LOW, LSB, OFFSET_STEPS)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        chain = pool.submit(bisect)
+        conversions = list(pool.map(convert, jobs))
+        try:
+            offset, offset_runs = chain.result()
+            offset_error = None
+        except (ValueError, spice.SimulationError) as error:
+            offset, offset_runs, offset_error = placement(), [], str(error)
+
+    names = [job[0] for job in jobs]
+    for name, conversion in sorted(zip(names, conversions), key=lambda pair: pair[1].interval):
         print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
-              f"valid {int(conversion.valid)} over {int(conversion.over)}")
-    after = conversions[[job[0] for job in jobs].index("after_range")]
-    analog_w = after.power
-    logic_w = logic_power()
-    print(f"offset_ps = {offset * 1e12:.2f}")
-    print(f"stop_at_start_code = {first.code}")
-    print(f"range_from_start_ns = {(offset + 256 * lsb) * 1e9:.4f}")
-    print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
-    for name, conversion in (("offset_a", first), ("offset_b", second)):
-        print(f"# {name}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
+              f"valid {int(conversion.valid)} over {int(conversion.over)} "
+              f"position {fraction_in_bin(conversion.interval, offset, LSB):.3f} "
+              f"error {code_error(conversion, offset, LSB):.3f}")
+    for index, conversion in enumerate(offset_runs):
+        print(f"# offset_{index}: interval {conversion.interval * 1e9:.4f} ns code {conversion.code} "
               f"valid {int(conversion.valid)} over {int(conversion.over)}")
     if offset_error:
+        # every code error then counts full scale
         print(f"# offset not measured: {offset_error}")
-    error = MISSING if offset_error else worst_code_error(conversions, offset, lsb)
+
+    # the pairs must sit either side of their edge on the measured transfer
+    planned = dict(zip(names, conversions))
+    codes = [code for code, _ in PLAN]
+    straddled = 0
+    for name, (low, high) in PAIRS.items():
+        pair = [planned[f"interval_{codes.index(code)}"] for code in (low, high)]
+        ideal = [math.floor((run.interval - offset) / LSB) for run in pair]
+        straddled += ideal == [low, high]
+        print(f"# pair {name}: ideal codes {ideal[0]} and {ideal[1]}, planned {low} and {high}")
+
+    analog_w = planned["after_range"].power
+    logic_w = logic_power()
+    first = offset_runs[0].code if offset_runs else -1
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"placement_error_lsb = {(placement() - offset) / LSB:.3f}")
+    print(f"pairs_straddled = {straddled}")
+    print(f"first_code = {first}")
+    print(f"range_from_start_ns = {(offset + 256 * LSB) * 1e9:.4f}")
+    print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
+    error = MISSING if offset_error else worst_code_error(conversions, offset, LSB)
     print(f"code_error_lsb = {error:.3f}")
     print(f"nonmonotonic = {nonmonotonic(conversions)}")
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")

@@ -44,7 +44,7 @@ FIGURES = {
     "prescaler": ["d_p_ps", "divide_ok"],
     "edge_gate": ["en_delay_ps", "strobe_delay_ps", "t1_ps", "t2_ps", "replica_dp_ps", "x1_ps",
                   "strobe_held"],
-    "tdc": ["code_error_lsb", "nonmonotonic", "stop_at_start_code", "offset_ps", "range_from_start_ns",
+    "tdc": ["code_error_lsb", "nonmonotonic", "first_code", "offset_ps", "range_from_start_ns",
             "itrim_ua", "lsb_trimmed_ps", "counter_flop_ps", "power_mw", "power_analog_mw",
             "power_logic_estimate_mw"],
 }
@@ -56,7 +56,7 @@ SHOWN = {
     "comp_residue": ["residue_ps"],
     "prescaler": ["d_p_ps", "divide_ok"],
     "edge_gate": ["x1_ps", "t1_ps", "t2_ps", "en_delay_ps", "strobe_delay_ps"],
-    "tdc": ["code_error_lsb", "nonmonotonic", "stop_at_start_code", "offset_ps", "range_from_start_ns"],
+    "tdc": ["code_error_lsb", "nonmonotonic", "first_code", "offset_ps", "range_from_start_ns"],
 }
 
 UNITS = {"ps": "ps", "ns": "ns", "ua": "uA", "pct": "%", "v": "V", "mw": "mW", "lsb": "LSB"}

@@ -18,6 +18,8 @@ HITS_PER_CODE = 4096
 FINE_END = 2e9
 SEED = 20261223
 LIGHT_MM_PER_PS = 0.299792458 / 2
+LIGHT_M_PER_S = 299792458.0
+PEAK_HALF_WINDOW = 8
 
 
 class ModelError(ValueError):
@@ -250,11 +252,17 @@ def end_points(edges_by_chop):
     return mean_edges[0], mean_edges[-1]
 
 
-def peak_time(counts, low, high):
+def peak_window(centre):
+    """Codes of the centroid window about centre, cut to codes 1 to CODES - 1."""
+    return np.arange(max(centre - PEAK_HALF_WINDOW, 1), min(centre + PEAK_HALF_WINDOW + 1, CODES))
+
+
+def peak_time(counts, low, high, whole=False):
     """Time of a histogram's peak on the end-point line from low to high.
 
     The peak is the centroid of the 17 codes about the fullest code, taken again about the
-    first centroid, with the median count removed as background.
+    first centroid, with the median count removed as background. With whole, a window cut by
+    either end of the range fails.
     """
     counts = _finite(counts, "counts")
     if counts.size != CODES + 1:
@@ -263,7 +271,9 @@ def peak_time(counts, low, high):
     background = np.median(counts[1:CODES])
     centre = int(np.argmax(counts[1:CODES])) + 1
     for _ in range(2):
-        window = np.arange(max(centre - 8, 1), min(centre + 9, CODES))
+        window = peak_window(centre)
+        if whole and window.size != 2 * PEAK_HALF_WINDOW + 1:
+            raise ModelError(f"the centroid window about code {centre} is cut by the range end")
         weight = np.clip(counts[window] - background, 0, None)
         if weight.sum() <= 0:
             raise ModelError("no peak above the background")
@@ -273,7 +283,56 @@ def peak_time(counts, low, high):
     return low + (centroid - 0.5) * lsb
 
 
-def peak_error(edges_by_chop, stage_sigma, target, pulse_sigma, **options):
+def peak_error(edges_by_chop, stage_sigma, target, pulse_sigma, whole=False, **options):
     """Error in s of the histogram peak's time for a return at target s after en."""
     counts = ranging_histogram(edges_by_chop, stage_sigma, target, pulse_sigma, **options)
-    return peak_time(counts, *end_points(edges_by_chop)) - target
+    return peak_time(counts, *end_points(edges_by_chop), whole=whole) - target
+
+
+# Ranging targets
+
+def round_trip(distance_m):
+    try:
+        distance = float(distance_m)
+    except (TypeError, ValueError):
+        raise ModelError(f"target distance {distance_m!r} is not a number") from None
+    if not math.isfinite(distance) or distance <= 0:
+        raise ModelError(f"target distance {distance_m!r} must be a positive number of metres")
+    return 2 * distance / LIGHT_M_PER_S
+
+
+def inside_range(distance_m, lsb):
+    """Whether a target's whole centroid window lies inside the range.
+
+    A return delay d after the first edge peaks at code d / lsb + 0.5, and the 17 codes about
+    that code must all lie in codes 1 to CODES - 1. Code 0 is before the first edge and code
+    CODES past the last, and the peak_time window stops short of both.
+    """
+    if not lsb > 0:
+        raise ModelError("the LSB must be positive")
+    centre = int(round(round_trip(distance_m) / lsb + 0.5))
+    return centre - PEAK_HALF_WINDOW >= 1 and centre + PEAK_HALF_WINDOW <= CODES - 1
+
+
+def split_targets(distances_m, lsb):
+    """Target distances as (inside the range, near its ends), each in the given order."""
+    inside = [distance for distance in distances_m if inside_range(distance, lsb)]
+    ends = [distance for distance in distances_m if not inside_range(distance, lsb)]
+    if not inside:
+        raise ModelError(f"no target of {list(distances_m)} m lies inside the range")
+    return inside, ends
+
+
+def target_name(distance_m):
+    """Figure name of a target's peak error, 0.3 m giving peak_error_0p3m_ps."""
+    round_trip(distance_m)
+    text = f"{float(distance_m):g}"
+    if "e" in text:
+        raise ModelError(f"target distance {distance_m!r} has no short decimal name")
+    return f"peak_error_{text.replace('.', 'p')}m_ps"
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = _finite(values, "values")
+    return float(values[np.argmax(np.abs(values))])

@@ -5,6 +5,14 @@ from dataclasses import dataclass
 
 FULL_SCALE = 256
 MISSING = float(FULL_SCALE)
+ALIGN = 3
+
+# Test intervals as (code, position in its bin). Every fine code, the last in the top eight, and
+# two pairs half an LSB apart: across p's zone edge (raw fine position 4|5) and across N's zone
+# edge (raw position 11|12) in the count just after the half-gray junction at N = 7|8.
+PLAN = ((11, 0.1), (47, 0.45), (65, 0.75), (66, 0.25), (101, 0.55), (136, 0.75), (137, 0.25),
+        (174, 0.3), (252, 0.9))
+PAIRS = {"p_zone": (65, 66), "n_zone_junction": (136, 137)}
 
 
 @dataclass
@@ -23,28 +31,60 @@ def check_conversion(conversion):
         raise ValueError(f"interval {conversion.interval!r} is not finite")
 
 
-def start_offset(first, second, lsb):
-    """Offset in seconds from two conversions half an LSB apart.
+def transition_offset(convert, low, lsb, steps=4):
+    """Start offset in seconds from the code transition just after low, found by bisection.
 
-    The offset is the interval that lands on the lower edge of code 0, so that an
-    interval T ideally codes floor((T - offset) / lsb). Each conversion bounds the
-    position of first.interval inside its bin, and the middle of the bound is taken.
+    convert takes a list of intervals and returns their Conversions. The first call converts
+    low and low + lsb; each of the steps calls after it converts one interval and halves the
+    bracket about the transition from the code at low to the next code, so four steps leave a
+    sixteenth of an LSB. The offset is the interval that an ideal converter would code 0 from,
+    so that T ideally codes floor((T - offset) / lsb). Returns (offset, conversions).
     """
-    for conversion in (first, second):
-        check_conversion(conversion)
-        if not conversion.valid or conversion.over:
-            raise ValueError(f"offset conversion at {conversion.interval:.4g} s did not convert")
-    if lsb <= 0:
-        raise ValueError("lsb must be positive")
-    step = (second.interval - first.interval) / lsb
-    if not 0.25 <= step <= 0.75:
-        raise ValueError(f"offset conversions are {step:.3f} LSB apart, not half an LSB")
-    low = max(first.code, second.code - step)
-    high = min(first.code + 1, second.code + 1 - step)
-    if low >= high:
-        raise ValueError(f"codes {first.code} and {second.code} are inconsistent {step:.3f} LSB apart")
-    position = 0.5 * (low + high)
-    return first.interval - position * lsb
+    if not lsb > 0 or steps < 1:
+        raise ValueError("bisection needs a positive lsb and one step or more")
+    seen = []
+
+    def code_at(intervals):
+        results = convert(intervals)
+        if len(results) != len(intervals):
+            raise ValueError(f"{len(intervals)} intervals gave {len(results)} conversions")
+        for interval, conversion in zip(intervals, results):
+            check_conversion(conversion)
+            if not conversion.valid or conversion.over:
+                raise ValueError(f"offset conversion at {interval:.4g} s did not convert")
+            seen.append(conversion)
+        return [conversion.code for conversion in results]
+
+    below, high_code = code_at([low, low + lsb])
+    if high_code <= below:
+        raise ValueError(f"codes {below} and {high_code} one LSB apart: no transition to bisect")
+    left, right = low, low + lsb
+    for _ in range(steps):
+        middle = 0.5 * (left + right)
+        (code,) = code_at([middle])
+        if code < below:
+            raise ValueError(f"code {code} at {middle:.4g} s is below {below} at {low:.4g} s")
+        if code == below:
+            left = middle
+        else:
+            right = middle
+    return 0.5 * (left + right) - (below + 1) * lsb, seen
+
+
+def plan_intervals(placement, lsb, plan=PLAN):
+    """The test intervals in seconds from a fixed placement offset."""
+    return [placement + (code + position) * lsb for code, position in plan]
+
+
+def raw_position(code):
+    """Stop position {p, f} of a code in N's period of 16 bins, before the alignment."""
+    return (code + ALIGN) % 16
+
+
+def fraction_in_bin(interval, offset, lsb):
+    """Position of an interval inside its ideal bin, 0 to 1."""
+    ideal = (interval - offset) / lsb
+    return ideal - math.floor(ideal)
 
 
 def code_error(conversion, offset, lsb):

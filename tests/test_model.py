@@ -190,3 +190,93 @@ def test_peak_time_known_answer():
         model.peak_time(counts[:-1], 0.0, 255 * LSB)
     with pytest.raises(model.ModelError):
         model.peak_time(np.full(model.CODES + 1, 10.0), 0.0, 255 * LSB)
+
+
+# Peak error by target distance
+
+def bumped_edges(first=100, last=200, shift=0.4 * LSB):
+    edges = np.arange(model.CODES) * LSB + 150 * PS
+    edges[first:last] += shift
+    return {0: edges, 1: edges}, edges[0]
+
+
+def test_peak_time_asymmetric_peak():
+    counts = np.full(model.CODES + 1, 10.0)
+    counts[100] += 300
+    counts[101] += 100
+    low = 150 * PS
+    target = low + 99.5 * LSB
+    error = model.peak_time(counts, low, low + 255 * LSB, whole=True) - target
+    # centroid at code 100.25, a quarter code late
+    assert error == pytest.approx(0.25 * LSB, abs=0.01 * PS)
+
+
+def test_peak_error_known_bump():
+    # edges 100 to 199 late by 25 ps: a return among them reads 25 ps early
+    edges_by_chop, first = bumped_edges()
+    inside_bump = model.peak_error(edges_by_chop, 0.0, first + model.round_trip(1.4), 150 * PS,
+                                   whole=True)
+    assert inside_bump == pytest.approx(-25 * PS, abs=4 * PS)
+    outside = model.peak_error(edges_by_chop, 0.0, first + model.round_trip(0.6), 150 * PS,
+                               whole=True)
+    assert abs(outside) < 4 * PS
+
+
+def test_split_puts_the_range_end_apart():
+    inside, ends = model.split_targets((2.35, 0.3, 2.1, 0.05), LSB)
+    assert inside == [0.3, 2.1]
+    assert ends == [2.35, 0.05]
+
+
+def test_inside_range_boundary():
+    # peak code 247 keeps its window in codes 239 to 255, code 248 would reach 256
+    last_inside = 246.9 * LSB * model.LIGHT_M_PER_S / 2
+    first_outside = 247.1 * LSB * model.LIGHT_M_PER_S / 2
+    assert model.inside_range(last_inside, LSB)
+    assert not model.inside_range(first_outside, LSB)
+    first_inside = 8.1 * LSB * model.LIGHT_M_PER_S / 2
+    assert model.inside_range(first_inside, LSB)
+    assert not model.inside_range(7.9 * LSB * model.LIGHT_M_PER_S / 2, LSB)
+
+
+def test_whole_window_fails_at_the_range_end():
+    edges_by_chop, first = bumped_edges(shift=0.0)
+    target = first + model.round_trip(2.35)
+    with pytest.raises(model.ModelError):
+        model.peak_error(edges_by_chop, 0.0, target, 150 * PS, whole=True)
+    assert np.isfinite(model.peak_error(edges_by_chop, 0.0, target, 150 * PS))
+
+
+@pytest.mark.parametrize("values, expected", [([3 * PS, -5 * PS], -5 * PS),
+                                              ([-5 * PS, 3 * PS], -5 * PS),
+                                              ([5 * PS, -3 * PS], 5 * PS),
+                                              ([-3 * PS, 5 * PS], 5 * PS)])
+def test_worst_signed_both_orders(values, expected):
+    assert model.worst_signed(values) == expected
+
+
+def test_target_names():
+    assert model.target_name(0.3) == "peak_error_0p3m_ps"
+    assert model.target_name(2.1) == "peak_error_2p1m_ps"
+    assert model.target_name(1) == "peak_error_1m_ps"
+
+
+@pytest.mark.parametrize("distance", [float("nan"), -0.3, 0.0, "far", None])
+def test_garbled_target_fails(distance):
+    with pytest.raises(model.ModelError):
+        model.round_trip(distance)
+    with pytest.raises(model.ModelError):
+        model.target_name(distance)
+
+
+def test_missing_targets_fail():
+    with pytest.raises(model.ModelError):
+        model.split_targets([], LSB)
+    with pytest.raises(model.ModelError):
+        model.split_targets([2.35], LSB)
+    with pytest.raises(model.ModelError):
+        model.inside_range(1.5, 0.0)
+    with pytest.raises(model.ModelError):
+        model.worst_signed([])
+    with pytest.raises(model.ModelError):
+        model.worst_signed([1 * PS, float("nan")])

@@ -147,10 +147,37 @@ def test_ring_deck_rejects_bad_current(tmp_path):
 def test_ring_deck_takes_loads_from_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in
-                               ["tdc_ring", "tdc_bias", "tdc_comparator", "tdc_prescaler"]))
+                               ["tdc_ring", "tdc_bias", "tdc_comparator", "tdc_prescaler",
+                                "tdc_edge_gate", "sg13g2_buf_4"]))
     deck, _ = ring.ring_deck("header.spice", netlist, 30.0)
     assert "analog" not in deck.replace(str(netlist), "")
+    assert "sg13g2_stdcell.spice" not in deck
     assert ".ic v(xring.b0)={vdd}" in deck and "v(xring.a0)=0" in deck
+
+
+def test_ring_deck_drives_en_through_the_edge_gate(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc_ring a\n.ends\n")
+    deck, _ = ring.ring_deck("header.spice", netlist, 30.0)
+    assert "tdc_edge_gate.spice" in deck and "sg13g2_stdcell.spice" in deck
+    gate = [line for line in deck.splitlines() if line.startswith("xgate ")]
+    assert len(gate) == 1 and " en en_b " in gate[0]
+    assert not any(line.split()[1:2] in (["en"], ["en_b"]) for line in deck.splitlines()
+                   if line[:1] in "vr")
+    assert "vstart startx 0 pulse(0 {vdd} 4e-10 " in deck
+    for k in range(8):
+        assert f"xwph{k} ph{k} 0 cparasitic c=4f" in deck
+    held, _ = ring.ring_deck("header.spice", netlist, 30.0, enable=False)
+    assert "vstart startx 0 pulse(0 {vdd} 1 " in held
+
+
+def test_load_lines_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc_ring a\n.ends\n")
+    with pytest.raises(Exception):
+        ring.load_lines(netlist)
 
 
 # First edge by parts
@@ -204,3 +231,196 @@ def test_rest_current_known_answer():
     assert ring.rest_current({"time": time, "iring": current}, 2e-9) == pytest.approx(0.5e-6, rel=1e-6)
     with pytest.raises(ring.MeasurementError):
         ring.rest_current({"time": time, "iring": current}, 3e-9)
+
+
+# Bin edges over the range
+
+def drifting_edges(width=62.5e-12, drift=0.0, count=270, start=0.3e-9):
+    """Edge n at start + n width + drift n^2 / 2, so bin n is width + drift (n + 1/2)."""
+    n = np.arange(count)
+    return start + n * width + 0.5 * drift * n ** 2
+
+
+def test_code_width_known_answer():
+    assert ring.code_width(drifting_edges()) == pytest.approx(62.5e-12, rel=1e-9)
+    drift = 1e-15
+    # mean of bins 4 to 249 is width + drift (4 + 250) / 2
+    expected = 62.5e-12 + drift * 127
+    assert ring.code_width(drifting_edges(drift=drift)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_code_width_short_run():
+    short = drifting_edges(count=200)
+    with pytest.raises(ring.MeasurementError):
+        ring.code_width(short)
+    assert ring.code_width(short, partial=True) == pytest.approx(62.5e-12, rel=1e-9)
+    with pytest.raises(ring.MeasurementError):
+        ring.code_width(drifting_edges(count=10), partial=True)
+    with pytest.raises(ring.MeasurementError):
+        ring.code_width(drifting_edges()[::-1])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lag_known_drift_and_sign(sign):
+    drift = sign * 2e-16
+    times = drifting_edges(drift=drift)
+    # edge 32 at 2 ns and edge 256 at 16 ns, lag drift n^2 / 2 over the width
+    assert ring.lag(times, 62.5e-12, 2e-9) == pytest.approx(sign * 0.5 * 2e-16 * 32 ** 2 / 62.5e-12)
+    assert ring.lag(times, 62.5e-12, 16e-9) == pytest.approx(sign * 0.5 * 2e-16 * 256 ** 2 / 62.5e-12)
+    assert sign * ring.lag(times, 62.5e-12, 16e-9) > 0.1
+
+
+def test_lag_against_a_longer_bin_is_early():
+    times = drifting_edges()
+    assert ring.lag(times, 62.5e-12 * 1.001, 16e-9) == pytest.approx(-0.001 * 256 / 1.001, rel=1e-6)
+
+
+def test_lag_past_the_run_fails():
+    with pytest.raises(ring.MeasurementError):
+        ring.lag(drifting_edges(count=200), 62.5e-12, 16e-9)
+    with pytest.raises(ring.MeasurementError):
+        ring.lag(drifting_edges(), 0.0, 2e-9)
+
+
+def periods_with(changes, count=34):
+    bins = np.full(8 * count, 62.5e-12)
+    for period, ratio in changes.items():
+        bins[8 * period:8 * period + 8] *= ratio
+    return np.concatenate([[0.0], np.cumsum(bins)])
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({3: 1.003, 20: 0.995}, (-0.005, 20)),
+    ({3: 0.995, 20: 1.003}, (-0.005, 3)),
+    ({3: 1.006, 20: 0.997}, (0.006, 3)),
+    ({3: 0.997, 20: 1.006}, (0.006, 20)),
+])
+def test_bin_hold_picks_the_worst_period_either_order(changes, expected):
+    deviation, period = ring.bin_hold(periods_with(changes), 62.5e-12, 16e-9)
+    assert deviation == pytest.approx(expected[0], rel=1e-6)
+    assert period == expected[1]
+
+
+def test_bin_hold_ignores_periods_past_the_window():
+    deviation, _ = ring.bin_hold(periods_with({3: 1.001, 33: 1.05}), 62.5e-12, 16e-9)
+    assert deviation == pytest.approx(0.001, rel=1e-6)
+
+
+def test_bin_hold_short_run_fails():
+    with pytest.raises(ring.MeasurementError):
+        ring.bin_hold(periods_with({}, count=20), 62.5e-12, 16e-9)
+
+
+def ring_waves(width, drift=0.0, start=0.5e-9, stop=17.3e-9, step=1e-12):
+    """Eight sine phases whose bin edges fall every width, the bins growing by drift a bin."""
+    time = np.arange(0, stop, step)
+    after = np.clip(time - start - 0.15e-9, 0, None)
+    bins = after / width
+    count = bins - 0.5 * drift * bins ** 2 / width
+    cycles = np.where(time > start, count / 8 - 0.02, -0.02)
+    waves = {"time": time, "en": np.where(time > start, 1.2, 0.0)}
+    for k in range(8):
+        slot = (k - 4) % 8
+        waves[f"ph{k}"] = 0.6 + 0.6 * np.sin(2 * np.pi * (cycles - slot / 8))
+    return waves
+
+
+def test_bin_edges_of_a_sine_ring():
+    waves = ring_waves(62.5e-12)
+    times = ring.bin_edges(waves, ring.enable_time(waves))
+    assert times[0] == pytest.approx(0.5e-9 + 0.15e-9 + 0.16 * 62.5e-12, abs=0.2e-12)
+    assert np.allclose(np.diff(times), 62.5e-12, rtol=1e-3)
+    assert ring.full_range_width(waves) == pytest.approx(62.5, rel=1e-4)
+
+
+def test_bin_edges_garbled_fail():
+    waves = ring_waves(62.5e-12)
+    del waves["ph3"]
+    with pytest.raises(ring.MeasurementError):
+        ring.bin_edges(waves, 0.5e-9)
+    waves = ring_waves(62.5e-12)
+    waves["ph0"], waves["ph4"] = waves["ph4"], waves["ph0"]
+    with pytest.raises(ring.MeasurementError):
+        ring.bin_edges(waves, 0.5e-9)
+
+
+def test_trim_sets_the_full_range_width(tmp_path, monkeypatch):
+    # the bins grow over the run, so the range's mean is longer than the early bins
+    calls = []
+
+    def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring", max_step="2p", **_):
+        calls.append((itrim_ua, stop_ns))
+        width = 62.5e-12 * (14.0 / itrim_ua) ** 0.4
+        return ring_waves(width, drift=1e-4 * width, stop=(stop_ns + 0.2) * 1e-9)
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    itrim_ua, lsb_ps, waves = ring.trim("h", "n", tmp_path, rel_tol=0.001)
+    assert abs(lsb_ps / 62.5 - 1) < 0.001
+    assert ring.full_range_width(waves) == pytest.approx(lsb_ps)
+    early = ring.code_width(ring.bin_edges(waves, ring.enable_time(waves)), last=60) * 1e12
+    assert early < lsb_ps * 0.995
+    assert itrim_ua > 14.0 * 1.01
+    assert ring.trim.runs == len(calls) <= 8
+    assert all(stop >= ring.RANGE_NS for _, stop in calls)
+
+
+def test_simulate_puts_en_where_the_direct_decks_had_it(tmp_path, monkeypatch):
+    runs = []
+
+    def run(deck, folder, name="run", **_):
+        runs.append(deck)
+
+    def waves_with_en_at(en_ns, stop_ns):
+        def read(path, names):
+            time = np.linspace(0, stop_ns * 1e-9, 2001)
+            return {"time": time, "en": np.where(time > en_ns * 1e-9, 1.2, 0.0)}
+        return read
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring, "ring_deck", lambda *args, **kwargs: ("deck", ["en"]))
+    monkeypatch.setattr(ring, "read_waves", waves_with_en_at(1.0, 5.0 + ring.EN_LEAD_NS))
+    waves = ring.simulate("h", "n", tmp_path, 14.0, stop_ns=5.0)
+    assert ring.enable_time(waves) == pytest.approx(ring.EN_DELAY_NS * 1e-9, abs=3e-12)
+    assert waves["time"][-1] >= 5.0e-9
+
+    # a gate slower than the lead leaves the run short
+    monkeypatch.setattr(ring, "read_waves", waves_with_en_at(2.0, 5.0 + ring.EN_LEAD_NS))
+    with pytest.raises(ring.MeasurementError):
+        ring.simulate("h", "n", tmp_path, 14.0, stop_ns=5.0)
+
+    # en held low keeps the deck's own time
+    monkeypatch.setattr(ring, "read_waves", waves_with_en_at(10.0, 3.0))
+    waves = ring.simulate("h", "n", tmp_path, 14.0, stop_ns=3.0, enable=False)
+    assert waves["time"][-1] == pytest.approx(3.0e-9)
+
+
+# Phase routes
+
+def load_routes():
+    import importlib.util
+    path = CASES.parent.parent / "design" / "phase_routes.py"
+    spec = importlib.util.spec_from_file_location("phase_routes", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_phase_route_figures_known_answer():
+    routes = load_routes()
+    figures = routes.nominal_figures(CASES / "extract_metal.tech")
+    assert figures[("metal2", "area")] == 20.0
+    assert figures[("metal2", "sidewall")] == (40.0, -0.5)
+    # 0.2 um wide: 20 * 0.2 + 2 * 30 + 2 neighbours * 40 / (1.0 - 0.5)
+    assert routes.per_um(figures, "metal2", 2) == pytest.approx(4 + 60 + 160)
+    assert routes.per_um(figures, "metal3", 0) == pytest.approx(2 + 50)
+
+
+def test_phase_route_figures_missing_or_garbled(tmp_path):
+    routes = load_routes()
+    with pytest.raises(SystemExit):
+        routes.nominal_figures(tmp_path / "nokit.tech")
+    partial = tmp_path / "partial.tech"
+    partial.write_text("variants ()\n defaultareacap allm2 metal2 20.0\n")
+    with pytest.raises(SystemExit):
+        routes.nominal_figures(partial)

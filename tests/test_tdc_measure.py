@@ -1,42 +1,123 @@
+import math
+
 import pytest
 
-from homingtimer.tdc import (Conversion, code_error, code_from_bits, nonmonotonic, start_offset,
-                             worst_code_error)
+from homingtimer.tdc import (FULL_SCALE, PAIRS, PLAN, Conversion, code_error, code_from_bits,
+                             fraction_in_bin, nonmonotonic, plan_intervals, raw_position,
+                             transition_offset, worst_code_error)
 
 LSB = 62.5e-12
 
 
-def ideal(interval, offset):
-    code = int((interval - offset) // LSB)
+def ideal(interval, offset, shift=0.0):
+    """An ideal converter, its transfer moved late by shift LSB."""
+    code = math.floor((interval - offset) / LSB - shift)
     return Conversion(interval, code, True, False)
 
 
-def test_offset_known_answer():
-    offset = -300e-12
-    first = ideal(0.0, offset)
-    second = ideal(0.5 * LSB, offset)
-    found = start_offset(first, second, LSB)
-    assert abs(found - offset) <= 0.25 * LSB
+def converter(offset, lsb=LSB, log=None):
+    def convert(intervals):
+        if log is not None:
+            log.append(list(intervals))
+        return [Conversion(t, math.floor((t - offset) / lsb), True, False) for t in intervals]
+    return convert
+
+
+# Start offset by bisection
+
+@pytest.mark.parametrize("offset", [-140.6e-12, -171.9e-12, 37e-12, 0.0])
+def test_offset_to_a_sixteenth(offset):
+    calls = []
+    found, seen = transition_offset(converter(offset, log=calls), 4.5 * LSB, LSB)
+    assert abs(found - offset) <= LSB / 32 + 1e-18
+    assert [len(call) for call in calls] == [2, 1, 1, 1, 1]
+    assert len(seen) == 6
 
 
 def test_offset_sign_and_scale():
-    for offset in (-300e-12, 200e-12, 0.0):
-        found = start_offset(ideal(1e-9, offset), ideal(1e-9 + 0.5 * LSB, offset), LSB)
-        assert abs(found - offset) <= 0.25 * LSB
-    found = start_offset(ideal(1e-9, 200e-12), ideal(1e-9 + 0.5 * LSB, 200e-12), LSB)
-    assert found > 100e-12
+    early, _ = transition_offset(converter(-150e-12), 0.5 * LSB, LSB)
+    late, _ = transition_offset(converter(150e-12), 4.5 * LSB, LSB)
+    assert early < -140e-12 and late > 140e-12
+    # a converter at twice the LSB has no transition in the first LSB's bracket
+    with pytest.raises(ValueError):
+        transition_offset(converter(-150e-12, lsb=2 * LSB), 0.5 * LSB, LSB)
 
 
-def test_offset_rejects_bad_input():
-    with pytest.raises(ValueError):
-        start_offset(ideal(0.0, 0.0), ideal(3 * LSB, 0.0), LSB)
-    with pytest.raises(ValueError):
-        start_offset(Conversion(0.0, 4, False, False), ideal(0.5 * LSB, 0.0), LSB)
-    with pytest.raises(ValueError):
-        start_offset(Conversion(0.0, 4, True, False), Conversion(0.5 * LSB, 9, True, False), LSB)
-    with pytest.raises(ValueError):
-        start_offset(Conversion(0.0, 300, True, False), ideal(0.5 * LSB, 0.0), LSB)
+def test_offset_rejects_bad_conversions():
+    def dead(intervals):
+        return [Conversion(t, 3, False, False) for t in intervals]
 
+    def flat(intervals):
+        return [Conversion(t, 3, True, False) for t in intervals]
+
+    def short(intervals):
+        return converter(0.0)(intervals)[:1]
+
+    def backwards(intervals):
+        return [Conversion(t, 9 if len(intervals) == 2 and t == intervals[1] else
+                           (5 if len(intervals) == 2 else 4), True, False) for t in intervals]
+
+    for convert in (dead, flat, short, backwards):
+        with pytest.raises(ValueError):
+            transition_offset(convert, 0.5 * LSB, LSB)
+    with pytest.raises(ValueError):
+        transition_offset(converter(0.0), 0.5 * LSB, -LSB)
+
+
+# Test plan
+
+def test_plan_reaches_every_fine_code_and_the_top():
+    assert sorted({code % 8 for code, _ in PLAN}) == list(range(8))
+    assert max(code for code, _ in PLAN) >= FULL_SCALE - 8
+    assert all(0.1 <= position <= 0.9 for _, position in PLAN)
+
+
+def test_pairs_straddle_their_edges():
+    positions = dict(PLAN)
+    low, high = PAIRS["p_zone"]
+    assert (raw_position(low) % 8, raw_position(high) % 8) == (4, 5)
+    low, high = PAIRS["n_zone_junction"]
+    assert (raw_position(low), raw_position(high)) == (11, 12)
+    assert (low + 3) // 16 == 8
+    for low, high in PAIRS.values():
+        assert high == low + 1
+        assert (high + positions[high]) - (low + positions[low]) == pytest.approx(0.5)
+
+
+def test_plan_error_sees_a_code_low_everywhere():
+    offset = -140.6e-12
+    intervals = plan_intervals(offset, LSB)
+    right = [ideal(t, offset) for t in intervals]
+    assert worst_code_error(right, offset, LSB) <= 0.5
+    low = [Conversion(c.interval, c.code - 1, True, False) for c in right]
+    assert worst_code_error(low, offset, LSB) > 1
+
+
+def test_plan_error_sees_one_interval_late_or_early():
+    offset = -140.6e-12
+    intervals = plan_intervals(offset, LSB)
+    for shift in (0.6, -0.6):
+        caught = 0
+        for index in range(len(intervals)):
+            runs = [ideal(t, offset, shift if k == index else 0.0) for k, t in enumerate(intervals)]
+            caught += worst_code_error(runs, offset, LSB) > 1
+        assert caught >= 1
+
+
+def test_quarter_lsb_offset_error_shows():
+    offset = -140.6e-12
+    runs = [ideal(t, offset) for t in plan_intervals(offset, LSB)]
+    right = worst_code_error(runs, offset, LSB)
+    for error in (0.25 * LSB, -0.25 * LSB):
+        assert worst_code_error(runs, offset + error, LSB) >= right + 0.2
+
+
+def test_fraction_in_bin():
+    assert fraction_in_bin(-140e-12 + 10.25 * LSB, -140e-12, LSB) == pytest.approx(0.25)
+    assert fraction_in_bin(-140e-12 - 0.25 * LSB, -140e-12, LSB) == pytest.approx(0.75)
+
+
+# Code error
 
 def test_code_error_ideal_and_one_off():
     offset = -320e-12
