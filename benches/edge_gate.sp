@@ -1,15 +1,16 @@
 edge gate: enable, strobe and sample delays
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param tstart=1n tstop=1n itrim=20u
+* START at 1.5 ns leaves the gate's dead time after the STOP pulse at 0.3 ns behind it
+.param tstart=1.5n stop_offset=0 itrim=20u
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* bias at the corner's trimmed ITRIM, for the starved delays
+* bias for the starved delays, at the trimmed ITRIM that benches/blocks.toml gives each corner
 iit vdda itrim {itrim}
 xbias vdda 0 itrim vbn vbp tdc_bias
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+62.5p} {vdd})
 rstart start_src start 50
-vstop stop_src 0 pwl(0 0 0.3n 0 0.3625n {vdd} 0.5n {vdd} 0.5625n 0 {tstop} 0 {tstop+62.5p} {vdd} 3n {vdd} 3.0625n 0 3.5n 0 3.5625n {vdd})
+vstop stop_src 0 pwl(0 0 0.3n 0 0.3625n {vdd} 0.5n {vdd} 0.5625n 0 {tstart+stop_offset} 0 {tstart+stop_offset+62.5p} {vdd} 3n {vdd} 3.0625n 0 3.5n 0 3.5625n {vdd})
 rstop stop_src stop 50
 vrst rst 0 pwl(0 0 0.2n 0 0.2625n {vddd})
 vre re 0 0
@@ -48,5 +49,23 @@ echo "t2_ps = $&t2_ps"
 echo "replica_dp_ps = $&dp_ps"
 echo "x1_ps = $&x1_ps"
 echo "strobe_held = $&strobe_held"
+
+* STOP before and after START, each case its own transient; fired reads the strobe before STOP falls
+foreach early 300 150 100 30 10
+  alterparam stop_offset = -{$early}p
+  reset
+  tran 2p 2.95n
+  meas tran level find v(strobe) at=2.9n
+  let fired = level gt v(vdda)[0]/2
+  echo "fired_before_{$early}ps = $&fired"
+end
+foreach late 10 30
+  alterparam stop_offset = {$late}p
+  reset
+  tran 2p 2.95n
+  meas tran level find v(strobe) at=2.9n
+  let fired = level gt v(vdda)[0]/2
+  echo "fired_after_{$late}ps = $&fired"
+end
 .endc
 .end

@@ -39,7 +39,7 @@ EARLY_STOP = 5           # and the one whose first STOP rises 100 ps before STAR
 # Placement of the test intervals, the start offset measured on this design in earlier runs of
 # this bench. The intervals never move with the offset that a run measures, so an error in that
 # offset shows in code_error_lsb.
-PLACEMENT = {"tt": -150e-12, "ss_cold": -190e-12, "ff_hot": -140e-12}
+PLACEMENT = {"tt": -154.3e-12, "ss_cold": -220.7e-12, "ff_hot": -123.1e-12}
 PLACEMENT_BY_PROCESS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "tt", "fs": "tt"}
 
 
@@ -312,7 +312,7 @@ def main():
     print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
     error = MISSING if offset_error else worst_code_error(conversions, offset, LSB)
     print(f"code_error_lsb = {error:.3f}")
-    print(f"nonmonotonic = {nonmonotonic(conversions)}")
+    print(f"nonmonotonic = {nonmonotonic(conversions, LSB)}")
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")
     print("# power_logic_estimate_mw: estimate from the flow's power report at typical (make flow)")
     print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")

@@ -108,15 +108,21 @@ def worst_code_error(conversions, offset, lsb):
     return max(code_error(conversion, offset, lsb) for conversion in conversions)
 
 
-def nonmonotonic(conversions):
-    """Number of in-range intervals whose code is not above that of the next shorter one."""
+def nonmonotonic(conversions, lsb):
+    """Number of in-range intervals whose code is not above that of the next shorter one.
+
+    Two intervals less than an LSB apart may share a code, so there only a lower code counts.
+    """
+    if not lsb > 0:
+        raise ValueError("lsb must be positive")
     in_range = sorted((c for c in conversions if not c.expect_over), key=lambda c: c.interval)
     if len(in_range) < 2:
         raise ValueError("monotonicity needs two conversions or more")
     count = 0
     for shorter, longer in zip(in_range, in_range[1:]):
         check_conversion(longer)
-        if not (longer.valid and shorter.valid) or longer.code <= shorter.code:
+        step = 1 if longer.interval - shorter.interval >= lsb else 0
+        if not (longer.valid and shorter.valid) or longer.code < shorter.code + step:
             count += 1
     return count
 

@@ -157,11 +157,22 @@ def test_worst_in_both_orders():
 def test_nonmonotonic_counts_in_both_orders():
     runs = [Conversion(1e-9, 10, True, False), Conversion(2e-9, 30, True, False),
             Conversion(3e-9, 25, True, False), Conversion(4e-9, 60, True, False)]
-    assert nonmonotonic(runs) == 1
-    assert nonmonotonic(list(reversed(runs))) == 1
-    assert nonmonotonic(runs[:2] + runs[3:]) == 0
+    assert nonmonotonic(runs, LSB) == 1
+    assert nonmonotonic(list(reversed(runs)), LSB) == 1
+    assert nonmonotonic(runs[:2] + runs[3:], LSB) == 0
     with pytest.raises(ValueError):
-        nonmonotonic(runs[:1])
+        nonmonotonic(runs[:1], LSB)
+    with pytest.raises(ValueError):
+        nonmonotonic(runs, 0.0)
+
+
+def test_nonmonotonic_half_lsb_pairs():
+    shorter = Conversion(4e-9, 65, True, False)
+    assert nonmonotonic([shorter, Conversion(4e-9 + 0.5 * LSB, 65, True, False)], LSB) == 0
+    assert nonmonotonic([shorter, Conversion(4e-9 + 0.5 * LSB, 64, True, False)], LSB) == 1
+    # a full LSB apart the code must step
+    assert nonmonotonic([shorter, Conversion(4e-9 + 1.01 * LSB, 65, True, False)], LSB) == 1
+    assert nonmonotonic([shorter, Conversion(4e-9 + 1.01 * LSB, 66, True, False)], LSB) == 0
 
 
 def test_code_bits():
