@@ -37,8 +37,43 @@ xstopdly stop_e stop_c VDDA VSS sg13g2_dlygate4sd1_1
 xstopx1 stop_f stop_e VDDA VSS vbn vbp tdc_starved_delay
 xstopx2 stop_d stop_f VDDA VSS vbn vbp tdc_starved_delay
 
+* first edge: START against the undelayed STOP
+* The strobe flop's clock comes several hundred ps after STOP, so on its own the flop took a STOP
+* 150 ps before START (edge_gate deck). A mutex now decides from the pins which edge came first
+* and holds the strobe flop in reset while STOP is ahead, so those delays no longer move the
+* boundary. We tried a kit flop clocked by STOP first, but at ss_cold its setup and
+* clock-to-output nearly fill the clock path and leave the strobe flop no setup.
+* inv_2 on both pins puts the boundary between 20 ps before START and START (edge_gate deck).
+xstartinv start_n start VDDA VSS sg13g2_inv_2
+xstopinv stop_n stop VDDA VSS sg13g2_inv_2
+
+* START side of the mutex
+* START itself, then its own win, the enable flop or the strobe hold it, so a START pulse that
+* ends early still counts. rst_n drops the win directly, because held clears slowly.
+xstartin start_in start_n keep_n VDDA VSS sg13g2_nand2_1
+xkeep keep_n start_first held rst_n VDDA VSS sg13g2_o21ai_1
+
+* STOP side of the mutex: STOP itself, or busy after each STOP edge
+* busy times itself through two starved delays, the part of the strobe clock path that follows
+* the trimmed bin, so a STOP pulse shorter than the clock path stays ahead until its delayed edge
+* has reached the flop. The gates around them end the reset 130 to 300 ps after that edge. STOP
+* edges within 0.4 to 0.7 ns after an earlier one are lost.
+xstopin stop_in stop_n busy_n VDDA VSS sg13g2_nand2_1
+xbusy busy_n busy_end_n stop_in rst_n VDDA VSS sg13g2_nand3_1
+xbusyx1 busy_mid busy_n VDDA VSS vbn vbp tdc_starved_delay
+xbusyx2 busy_end_n busy_mid VDDA VSS vbn vbp tdc_starved_delay
+
+* mutex and strobe flop reset
+* The inverter on start_first_n serves the START side's hold and loads the pair as the reset
+* gate does on the other side. Within about 1 ps of the boundary at ss_cold the pair can decide
+* after the strobe flop's clock, and the strobe then rises and is cleared again.
+xfirsta start_first_n start_in stop_first_n VDDA VSS sg13g2_nand2_1
+xfirstb stop_first_n stop_in start_first_n VDDA VSS sg13g2_nand2_1
+xfirstinv start_first start_first_n VDDA VSS sg13g2_inv_1
+xstrobersn strobe_rst_n stop_first_n rst_n VDDA VSS sg13g2_and2_1
+
 * strobe: first STOP edge while armed, held until RST_N
-xstrobeff strobe_q strobe_qn stop_d strobe_d rst_n VDDA VSS sg13g2_dfrbp_1
+xstrobeff strobe_q strobe_qn stop_d strobe_d strobe_rst_n VDDA VSS sg13g2_dfrbp_1
 xstrobebuf strobe strobe_q VDDA VSS sg13g2_buf_8
 xwstrobe strobe VSS cparasitic c=12f
 

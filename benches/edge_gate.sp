@@ -50,21 +50,19 @@ echo "replica_dp_ps = $&dp_ps"
 echo "x1_ps = $&x1_ps"
 echo "strobe_held = $&strobe_held"
 
-* STOP before and after START, each case its own transient; fired reads the strobe before STOP falls
-foreach early 300 150 100 30 10
+* STOP before and after START, each case its own transient that ends before STOP falls
+foreach early 300 150 100 30 20 10
   alterparam stop_offset = -{$early}p
   reset
   tran 2p 2.95n
-  meas tran level find v(strobe) at=2.9n
-  let fired = level gt v(vdda)[0]/2
+  let fired = vecmax(v(strobe)) gt v(vdda)[0]/2
   echo "fired_before_{$early}ps = $&fired"
 end
 foreach late 10 30
   alterparam stop_offset = {$late}p
   reset
   tran 2p 2.95n
-  meas tran level find v(strobe) at=2.9n
-  let fired = level gt v(vdda)[0]/2
+  let fired = vecmax(v(strobe)) gt v(vdda)[0]/2
   echo "fired_after_{$late}ps = $&fired"
 end
 .endc
