@@ -490,3 +490,88 @@ hold, and each side of a sample needs only its own part of it, so both cases kee
 RTL sweep, which models ±32.5 ps around each change, and the tdc bench at every corner pass.
 The first sample lags the comparators by the sample buffer and its bridge (36 to 80 ps), which is
 what leaves these two margins thin.
+
+Findings of the third review
+----------------------------
+
+A third review read the drawn ring, the model and the flow, and bisected code transitions of the
+whole TDC on the extracted ring. Its findings are R19 to R27. R24 (the logic's power from its own
+switching), R25 (equal stage links) and R26 (the bias lines' noise) are not closed by this cut and
+stay open under the power row and the two stretch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - The tdc bench placed each stop at its bin's centre from the offset that it then
+       subtracted, so a code error could only read 0, 1 or the late interval's constant, and a
+       converter one code low everywhere passed.
+     - serious
+     - The start offset now comes from the code transition just after START, bisected to 1/16
+       LSB by six short conversions in one chop state. The nine test intervals sit at fixed
+       times, 0.1 to 0.9 of their bins from a placement offset that no run measures, so an error
+       in the measured offset shows in code_error_lsb. Tests of the measurement code cover a
+       transfer one code low, a transfer 0.6 LSB early or late at one interval, and a quarter-LSB
+       offset error.
+     - ``tdc`` at every corner; ``tests/test_tdc_measure.py``.
+   * - R20
+     - No stop probed a double-sampling zone edge, and the zone table predated the last bias
+       change.
+     - serious
+     - Two pairs of intervals half an LSB apart straddle p's zone edge (codes 65 and 66) and N's
+       zone edge just after the half-gray junction at N = 7 to 8 (codes 136 and 137). The bench
+       prints whether each pair fell either side of its edge on the measured transfer. Two
+       intervals less than an LSB apart may share a code, so only a lower code counts as
+       non-monotonic there. The zone table below was rerun.
+     - ``tdc`` (``pairs_straddled``); ``make zones``.
+   * - R21
+     - The phase nets carried no wire load.
+     - minor
+     - A floorplan of the comparator bank with equal routes gives 28.2 um and 3.1 to 3.7 fF a
+       phase from the kit's extraction figures (``design/phase_routes.py``). 4 fF of
+       ``cparasitic`` sits on every phase in the top netlist, the ring decks and comp_residue.
+       The first edge stays within its row, so the buffer was not resized.
+     - ``ring_start``, ``lsb_trim``, ``tdc``.
+   * - R22
+     - A STOP up to 175 ps before START fired the strobe and coded near 0 with VALID high.
+     - serious
+     - A mutex of two kit nand2 cells decides from the pins whether START or STOP came first
+       and holds the strobe flop in reset while STOP is ahead. A flop clocked by the undelayed
+       STOP was tried first and cannot meet both setups inside the clock path at ss_cold
+       (doc/notes/stop_before_start.md). The boundary is now 10 to 20 ps before START at tt and
+       ss_cold and 0 to 10 ps before it at ff_hot. After a STOP edge the gate ignores STOP for
+       0.40 to 0.73 ns. Before the fix the tdc bench's interval with a STOP 100 ps before START
+       coded 0, 2 and 0 at tt, ss_cold and ff_hot.
+     - edge_gate deck at every corner (``fired_before_30ps`` and the others); ``tdc``, whose
+       sixth interval carries a STOP 100 ps before START.
+   * - R23
+     - The bin moved during a conversion, and the trim set a bin from a 2 to 5 ns window that
+       the whole TDC did not convert with.
+     - serious
+     - The trim now sets the mean bin from bin edge 4 to 250 to 62.5 ps within 0.1 %, with the
+       ring among every load of the TDC and started through the edge gate. From the third period
+       on every period is within 0.2 % of the trimmed bin at every corner, but the first two
+       periods run long (1.7 % at tt, 3.6 % at ff_hot), so the lag budgets are missed: 0.16,
+       0.00 and 0.34 LSB at 2 ns, 0.16, 0.05 and 0.34 LSB at 16 ns at tt, ss_cold and ff_hot.
+       Three attempts on the bias are recorded in doc/notes/bin_hold.md. Even an ideal bias
+       leaves the first period 0.8 and 2.2 % long, because the first transitions of stages 1 and
+       2 after stage 0's gated edge are slow. That part is taken up by the start offset, which
+       is measured after it.
+     - ``ring_start`` (``lag_2ns_lsb``, ``lag_16ns_lsb``, ``bin_hold_pct``); ``lsb_trim``;
+       ``tdc``.
+   * - R27
+     - The datasheet's STOP row was false, the ranging error was one worst figure taken at the
+       range end, the committed capture skews can go stale unseen, and the unmet stretch rows
+       were not named in signoff/pending.
+     - minor
+     - The STOP row now states the measured boundary. The model prints the peak error of every
+       target inside the range and the range-end target apart. signoff/pending names both
+       stretch rows with their figures. The flow bench does not yet compare its routed skews
+       with logic/flow/capture_tree.csv; that check stays open with the power work (R24).
+     - datasheet; ``model`` (``peak_error_*``); signoff/pending.
