@@ -431,13 +431,12 @@ Double-sampling margins
 -----------------------
 
 The margins below are read at the logic's inputs in one whole-TDC conversion a corner
-(``make zones``, design/zones.py, schematic, stop late in N's position 11). d_p and D run from the
-ph0 rise to the change of p and N as the logic sees them, and T1, T2 and the first sample's lag
-from the comparators' strobe, so the sample buffers and bridges are included. Each margin is the
-zone equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and
-N's zone x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a change.
-The run was made on the design before the last change of the bias diodes (2/15 to a fifth of the
-starve devices) and of the kick compensation, with the ring from its schematic.
+(``make zones``, design/zones.py, stop late in N's position 11), run on the circuits of commit
+1911388 with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
+change of p and N as the logic sees them, and T1, T2 and the first sample's lag from the
+comparators' strobe, so the sample buffers and bridges are included. Each margin is the zone
+equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and N's zone
+x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a change.
 
 .. list-table::
    :header-rows: 1
@@ -453,43 +452,44 @@ starve devices) and of the kick compensation, with the ring from its schematic.
      - p, first sample (ps)
      - N, first sample (ps)
    * - tt
-     - 145.3
-     - 340.1
-     - 50.4
-     - 243.3
-     - 426.4
-     - +33.0 / +24.5
-     - +21.3 / +98.7
-     - +152.6 / +29.9
-     - +395.3 / +224.7
+     - 148.7
+     - 341.8
+     - 58.8
+     - 243.7
+     - 432.5
+     - +30.1 / +27.4
+     - +25.7 / +94.3
+     - +157.7 / +24.8
+     - +402.0 / +218.0
    * - ss_cold
-     - 230.7
-     - 556.3
-     - 79.6
-     - 355.4
-     - 694.4
-     - +59.7 / -2.2
-     - +73.2 / +46.9
-     - +96.4 / +86.1
-     - +208.3 / +411.7
+     - 234.6
+     - 560.0
+     - 92.1
+     - 355.6
+     - 703.9
+     - +56.0 / +1.5
+     - +78.8 / +41.1
+     - +105.0 / +77.5
+     - +217.1 / +402.9
    * - ff_hot
-     - 107.7
-     - 236.8
-     - 36.3
-     - 188.8
-     - 295.0
-     - +16.1 / +41.5
-     - -6.8 / +126.8
-     - +176.1 / +6.4
-     - +484.6 / +135.4
+     - 129.3
+     - 237.5
+     - 40.8
+     - 188.0
+     - 297.9
+     - -6.3 / +63.8
+     - -4.5 / +124.5
+     - +159.0 / +23.5
+     - +488.4 / +131.6
 
-Each pair is the slack after the change and before the next one. Two figures miss the full
-aperture: p's second sample at ss_cold comes 2.2 ps too close to p's next change, and N's second
-sample at ff_hot 6.8 ps too close to N's change. The 65 ps aperture is the slow Liberty setup plus
-hold, and each side of a sample needs only its own part of it, so both cases keep some slack; the
-RTL sweep, which models ±32.5 ps around each change, and the tdc bench at every corner pass.
-The first sample lags the comparators by the sample buffer and its bridge (36 to 80 ps), which is
-what leaves these two margins thin.
+Each pair is the slack after the change and before the next one. Three figures miss the full
+aperture: at ff_hot p's and N's second samples come 6.3 and 4.6 ps too close after their changes,
+and at ss_cold p's second sample keeps only 1.5 ps before p's next change. Each side of a sample
+needs only its own part of the 65 ps aperture (the slow Liberty setup plus hold), so every case
+keeps some slack. The RTL sweep, which models 32.5 ps either side of each change, and the tdc
+bench's pairs across p's and N's zone edges at every corner pass. The first sample lags the
+comparators by the sample buffer and its bridge (41 to 92 ps), which is what leaves these
+margins thin.
 
 Findings of the third review
 ----------------------------
@@ -528,7 +528,7 @@ stay open under the power row and the two stretch rows.
        zone edge just after the half-gray junction at N = 7 to 8 (codes 136 and 137). The bench
        prints whether each pair fell either side of its edge on the measured transfer. Two
        intervals less than an LSB apart may share a code, so only a lower code counts as
-       non-monotonic there. The zone table below was rerun.
+       non-monotonic there. The zone table above was rerun.
      - ``tdc`` (``pairs_straddled``); ``make zones``.
    * - R21
      - The phase nets carried no wire load.

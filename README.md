@@ -26,54 +26,64 @@ trimmed bin.
 
 ## Results
 
-The figures below come from the CI run of commit 5545daf (`.ci/run` on a fresh clone, which runs
-`signoff run` on both configurations). The ring is simulated from its extracted layout (C only)
-and the other blocks from their schematics, with the logic in d_cosim; the model takes its
-parameters from those same netlists. signoff/homingtimer.toml ended SIGNOFF FAIL because two rows
-missed that were not yet in `signoff/pending`: tdc_codes at ff_hot and power. Both are listed
-there now, with their figures, so the verdict of this commit is SIGNOFF OPEN. The three planted
-faults of that configuration were caught. signoff/tdc_ring.toml ended SIGNOFF PASS.
+The figures below come from the CI run of commit 149e891 (`.ci/run` on a fresh clone, which runs `signoff run` on both configurations). The ring is
+simulated from its extracted layout (C only) and the other blocks from their schematics, with the
+logic in d_cosim; the model takes its parameters from those same netlists. Only the power row
+misses among the gating rows, and it is in `signoff/pending` with its figure, so the verdict of
+signoff/homingtimer.toml is SIGNOFF OPEN.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| tdc_codes_typ | at most 1 LSB | 0.35 LSB | tt | extracted ring | met |
-| tdc_codes | at most 1 LSB | 1.35 LSB: intervals 2 to 8 one code low | ff_hot (tt 0.35, ss_cold 0.65) | extracted ring | missed, pending |
+| tdc_codes_typ | at most 1 LSB | 0.40 LSB | tt | extracted ring | met |
+| tdc_codes | at most 1 LSB | 0.40 LSB, every code the ideal one | every corner (ff_hot 0.401) | extracted ring | met |
 | tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
-| power | at most 3 mW | 4.86 mW: 2.32 mW analog, 2.54 mW logic estimate from the flow | tt | extracted ring, flow estimate | missed, pending |
-| lsb_trim | 61.25 to 63.75 ps | 62.46 to 62.59 ps | ss_cold 62.59 | extracted ring | met |
-| ring_lsb | 61.25 to 63.75 ps | 62.46 to 62.59 ps | ss_cold | extracted ring | met |
-| ring_first_edge | at most 200 ps | 188.8 ps | ss_cold (tt 181.5, ff_hot 177.5) | extracted ring | met |
-| ring_settling | at most 2 % | 0.33 % | ff_hot (tt 0.20, ss_cold 0.04) | extracted ring | met |
-| comp_residue | sigma at most 5 ps | 2.13 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
-| dnl | at most 0.4 LSB | 0.37 LSB | ff_hot (tt 0.34, ss_cold 0.27), worst of 10 seeds | model | met |
-| inl | at most 1 LSB | 0.64 LSB | ff_hot (tt 0.45, ss_cold 0.37), worst of 10 seeds | model | met |
-| model_lsb | at most 3 % | 0.058 % | ff_hot (tt 0.004, ss_cold 0.016) | model against extracted ring | met |
-| dnl_nominal | at most 0.4 LSB | 0.10 LSB | ss_cold, no mismatch | model | met |
+| power | at most 3 mW | 4.95 mW: 2.41 mW analog, 2.54 mW logic estimate from the flow | tt | extracted ring, flow estimate | missed, pending |
+| lsb_trim | 61.25 to 63.75 ps | 62.50 to 62.52 ps, mean code width over codes 4 to 250 | ss_cold 62.52 | extracted ring | met |
+| ring_first_edge | at most 200 ps | 171.4 ps | ss_cold (tt 150.3, ff_hot 146.2) | extracted ring | met |
+| ring_settling | at most 2 % | 0.54 % | tt (ss_cold 0.17, ff_hot 0.20) | extracted ring | met |
+| comp_residue | sigma at most 5 ps | 2.14 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
+| dnl | at most 0.4 LSB | 0.31 LSB | ff_hot (tt 0.31, ss_cold 0.27), worst of 10 seeds | model | met |
+| inl | at most 1 LSB | 0.57 LSB | tt (ss_cold 0.37, ff_hot 0.53), worst of 10 seeds | model | met |
+| model_lsb | at most 3 % | 0.11 % | tt (ss_cold 0.02, ff_hot 0.07) | model against extracted ring | met |
+| dnl_nominal | at most 0.4 LSB | 0.13 LSB | ss_cold, no mismatch | model | met |
 | jitter (stretch) | at most 0.15 LSB | 0.34 LSB | ff_hot (tt 0.25, ss_cold 0.09) | model, estimate from .noise | missed, gates nothing |
-| dnl_stretch (stretch) | at most 0.25 LSB | 0.37 LSB, 8 of 30 seeds outside | ff_hot | model | missed, gates nothing |
-| logic_bench | 0 failures | 0 of 18,796 conversions, routed capture skews included | | RTL | met |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.31 LSB, 8 of 30 seeds outside | ff_hot | model | missed, gates nothing |
+| logic_bench | 0 failures | 0 | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route | 0 | 0 | | routed logic | met |
 | flow_setup | at least 0 ns | +0.0185 ns | slow, 5 % derate | routed logic | met |
 | flow_hold | at least 0 ns | +0.1278 ns | slow and fast, 5 % derate | routed logic | met |
-| tdc_ring drc, lvs | zero errors, match | clean, 112 devices and 14 ports match | | drawn layout | met |
+| tdc_ring drc, lvs, ring_lsb | zero errors, match, 61.25 to 63.75 ps | clean, match; signoff/tdc_ring.toml ended SIGNOFF PASS | | drawn layout | met |
 
-A code one off reads exactly 1 LSB, because the test intervals sit at bin centres. At ff_hot the
-bin runs 0.3 % longer over the whole range than in the 2 to 5 ns window that the trim sees, as the
-bias recovers from the ring's start, so the late intervals code one low; with the offset's
-uncertainty that makes 1.35 LSB (doc/notes/tdc_codes_ff_hot.md). The model shows the same drift
-as an INL that falls by about 0.7 LSB over the range at ff_hot (doc/dnl_inl.png). The power row
-misses because the flow's estimate of the logic is 2.54 mW, five times the hand estimate it
-replaced (doc/notes/logic_power.md). The jitter estimate is set by the bias lines' noise, which
-every stage shares (doc/notes/jitter_bias_noise.md).
+The tdc bench finds the start offset by bisecting the code transition just after START to 1/16
+LSB, then converts nine intervals at fixed times, 0.1 to 0.9 of their bins. At every corner each
+of the nine came out as the ideal code for the measured offset, so the worst error is the 0.4 LSB
+by which the intervals at 0.1 and 0.9 of their bins sit from the bin centre; a code one off would
+read 0.6 to 1.4 LSB. Both half-LSB pairs fell either side of their zone edges (p's, and N's just
+after the half-gray junction) at every corner. The placement offsets are the offsets that this
+bench measured on the same design, so the positions came out at their nominal fractions.
 
-The crossing corners were run once outside CI with `make crossings` on commit 7b12cfa, before the
-capture skews and the flow's figures existed (doc/crossings.md). No figure missed there. The design
-review (doc/design_review.rst) lists the budgets that the design misses: the unstarved stage is
-54.0 ps at ss 1.08 V against 52 ps, stage 0's bins are up to 5.9 ps off the others on the drawn
-ring against 1.25 ps (doc/notes/stage_links.md), the starve devices leave saturation at the top of
-the ITRIM range, and two double-sampling margins fall 2.2 and 6.8 ps short of the full 65 ps
-aperture.
+A STOP 100 ps before START no longer converts: before the edge gate's mutex, that interval coded
+0, 2 and 0 at tt, ss_cold and ff_hot with VALID high (tdc bench on commit df9cc9c). The edge-gate
+deck puts the boundary 10 to 20 ps before START at tt and ss_cold and 0 to 10 ps before it at
+ff_hot (doc/notes/stop_before_start.md).
+
+The trim now sets the mean code width over codes 4 to 250. From the third ring period on every
+period is within 0.2 % of it, but the first two run long (1.70 % at tt, 0.28 % at ss_cold,
+3.59 % at ff_hot in ring_start), so the lag against the trimmed bin is 0.16, 0.00 and 0.34 LSB at
+2 ns and 0.16, 0.05 and 0.34 LSB at 16 ns, against a 0.1 LSB budget. Most of that is the ring's
+own start rather than the bias, and the start offset takes it up (doc/notes/bin_hold.md). The
+power row misses because the flow's estimate of the logic is 2.54 mW (doc/notes/logic_power.md).
+The jitter estimate is set by the bias lines' noise, which every stage shares
+(doc/notes/jitter_bias_noise.md).
+
+The crossing corners were last run with `make crossings` on commit 7b12cfa, before the edge
+gate's mutex, the phase routes and the full-range trim (doc/crossings.md); they were not rerun on
+this design and stand in `signoff/pending`. The design review (doc/design_review.rst) lists the
+budgets that the design misses: the bin's hold over a conversion (R23), the unstarved stage at
+54.0 ps at ss 1.08 V against 52 ps, stage 0's bins up to 4.8 ps off the others on the drawn ring
+against 1.25 ps, the starve devices out of saturation at the top of the ITRIM range, and three
+double-sampling margins that fall 1.5 to 6.3 ps short of the full 65 ps aperture.
 
 ## Key parameters
 
@@ -83,19 +93,22 @@ has the full table and the curves.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| LSB after trim (lsb_trim) | 62.46 (ff_hot) | 62.54 | 62.59 (ss_cold) | ps |
-| ITRIM for a 62.5 ps LSB (lsb_trim) | 4.42 (ff_hot) | 14.0 | 54.6 (ss_cold) | uA |
+| Mean code width over codes 4 to 250 after trim (lsb_trim) | 62.50 (tt) | 62.50 | 62.52 (ss_cold) | ps |
+| ITRIM for a 62.5 ps mean code width (lsb_trim) | 4.45 (ff_hot) | 14.0 | 54.7 (ss_cold) | uA |
 | ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
-| STOP at START code (tdc) | 2 (ff_hot) | 2 | 3 (ss_cold) | LSB |
-| Range from START before OVER (tdc) | 15.77 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns |
-| DNL, worst of 10 seeds (model) | 0.27 (ss_cold) | 0.34 | 0.37 (ff_hot) | LSB |
-| INL, worst of 10 seeds (model) | 0.37 (ss_cold) | 0.45 | 0.64 (ff_hot) | LSB |
+| Start offset, by bisection to 1/16 LSB (tdc) | -220.7 (ss_cold) | -154.3 | -123.1 (ff_hot) | ps |
+| Code of a STOP 31 ps after START (tdc) | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB |
+| Range from START before OVER (tdc) | 15.78 (ss_cold) | 15.85 | 15.88 (ff_hot) | ns |
+| STOP refused before START, at least (edge_gate deck, schematic) | 10 (ff_hot) | 20 | 20 (ss_cold) | ps |
+| DNL, worst of 10 seeds (model) | 0.27 (ss_cold) | 0.31 | 0.31 (ff_hot) | LSB |
+| INL, worst of 10 seeds (model) | 0.37 (ss_cold) | 0.57 | 0.53 (ff_hot) | LSB |
+| Ranging peak error inside the range, worst of 10 seeds (model) | 8.7 (ss_cold) | 23.0 | 25.1 (ff_hot) | ps |
 | Accumulated jitter at full range, estimate (model) | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms |
-| First ring edge after en (ring_start) | 177.5 (ff_hot) | 181.5 | 188.8 (ss_cold) | ps |
+| First ring edge after en (ring_start) | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps |
 | Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
-| Analog power, full-range conversion (tdc) | 2.18 (ss_cold) | 2.32 | 2.73 (ff_hot) | mW |
+| Analog power, full-range conversion (tdc) | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW |
 | Logic power, full-range conversion (flow estimate, typical) | | 2.54 | | mW |
-| Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps |
+| Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1516.7 | | um2 |
 
 CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
@@ -110,7 +123,7 @@ periods after the stop plus about 2 ns.
 | VSS | ground | | common ground |
 | ITRIM | input | VDDA | control current sunk into the bias diode, 3.2 to 80 uA (0.2 to 5 times the 16 uA typical); the pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C |
 | START | input | VDDA | rising edge enables the ring once RST_N has risen |
-| STOP | input | VDDA | the first rising edge after START is converted; edges before START, a level held across START and later edges are ignored |
+| STOP | input | VDDA | the first rising edge after START is converted; an edge 20 ps or more before START (10 ps at ff_hot), a level held across START and later edges are ignored, and for 0.40 to 0.73 ns after any STOP edge the next one is too |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
 | RST_N | input | VDDD | low between conversions; each rising edge arms a conversion and toggles the chop state |
 | RCLK | input | VDDD | 250 MHz readout clock |

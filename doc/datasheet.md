@@ -29,7 +29,7 @@ current.
 | VSS | ground | | common ground |
 | ITRIM | input | VDDA | trim current sunk into the bias diode; sets the LSB |
 | START | input | VDDA | rising edge starts a conversion once RST_N has risen |
-| STOP | input | VDDA | the first rising edge after START is converted; edges before START, a level held across START and later edges are ignored |
+| STOP | input | VDDA | the first rising edge after START is converted; an edge 20 ps or more before START (10 ps at ff_hot), a level held across START and later edges are ignored, and for 0.40 to 0.73 ns after any STOP edge the next one is too |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
 | RST_N | input | VDDD | low between conversions; each rising edge arms a conversion and toggles the chop state |
 | RCLK | input | VDDD | readout clock |
@@ -59,48 +59,66 @@ which leaves a trim DAC on VDDA 0.49 V.
 ## Electrical characteristics
 
 Min and max are over the corners tt, ss_cold and ff_hot, and typ is tt. Each figure comes from the
-CI run of commit 5545daf; the view column says whether it is the whole TDC on transistors with
-the ring extracted from its layout (extracted), a block on its schematic (schematic), the model
-on those netlists (model) or the routed logic (flow).
+CI run of commit 149e891 unless the row names another run; the view column says whether it is the
+whole TDC on transistors with the ring extracted from its layout (extracted), a block on its
+schematic (schematic), the model on those netlists (model) or the routed logic (flow).
 
 | Parameter | Min | Typ | Max | Unit | Bench, view |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | bits | |
-| LSB after trim | 62.46 (ff_hot) | 62.54 | 62.59 (ss_cold) | ps | lsb_trim, extracted |
-| ITRIM for a 62.5 ps LSB | 4.42 (ff_hot) | 14.0 | 54.6 (ss_cold) | uA | lsb_trim, extracted |
-| Mean bin over the full range, at that ITRIM | 62.57 (tt) | 62.57 | 62.68 (ff_hot) | ps | model (nominal run), extracted |
-| Range from START before OVER | 15.77 (ss_cold) | 15.83 | 15.86 (ff_hot) | ns | tdc, extracted |
-| Code of a STOP at START | 2 (ff_hot) | 2 | 3 (ss_cold) | LSB | tdc, extracted |
-| Start offset (STOP path less START path) | -234 (ss_cold) | -172 | -141 (ff_hot) | ps | tdc, extracted |
-| Code error of eight intervals, start offset subtracted | 0.35 (tt) | 0.35 | 1.35 (ff_hot) | LSB | tdc, extracted |
-| DNL, worst of 10 mismatch seeds | 0.27 (ss_cold) | 0.34 | 0.37 (ff_hot) | LSB | model |
-| INL, worst of 10 mismatch seeds | 0.37 (ss_cold) | 0.45 | 0.64 (ff_hot) | LSB | model |
-| DNL without mismatch | 0.10 (ss_cold) | 0.15 | 0.25 (ff_hot) | LSB | model |
-| Comparator residue sigma, chopped, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.13 (ss_cold) | ps | comp_residue, schematic |
+| Mean code width over codes 4 to 250 after trim | 62.50 (tt) | 62.50 | 62.52 (ss_cold) | ps | lsb_trim, extracted |
+| ITRIM for a 62.5 ps mean code width | 4.45 (ff_hot) | 14.0 | 54.7 (ss_cold) | uA | lsb_trim, extracted |
+| Range from START before OVER | 15.78 (ss_cold) | 15.85 | 15.88 (ff_hot) | ns | tdc, extracted |
+| Start offset (STOP path less START path), bisected to 1/16 LSB | -220.7 (ss_cold) | -154.3 | -123.1 (ff_hot) | ps | tdc, extracted |
+| Code of a STOP 31 ps after START | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB | tdc, extracted |
+| STOP refused before START, at least | 10 (ff_hot) | 20 | 20 (ss_cold) | ps | edge_gate deck, schematic (doc/notes/stop_before_start.md) |
+| STOP ignored after a STOP edge | 0.40 (ff_hot) | 0.48 | 0.73 (ss_cold) | ns | edge gate alone in ngspice, schematic (same note) |
+| Code error of nine intervals, start offset subtracted | 0.40 (tt) | 0.40 | 0.401 (ff_hot) | LSB | tdc, extracted |
+| Lag against the trimmed bin at 16 ns | 0.05 (ss_cold) | 0.16 | 0.34 (ff_hot) | LSB | ring_start, extracted |
+| DNL, worst of 10 mismatch seeds | 0.27 (ss_cold) | 0.31 | 0.31 (ff_hot) | LSB | model |
+| INL, worst of 10 mismatch seeds | 0.37 (ss_cold) | 0.57 | 0.53 (ff_hot) | LSB | model |
+| DNL without mismatch | 0.13 (ss_cold) | 0.16 | 0.20 (ff_hot) | LSB | model |
+| Comparator residue sigma, chopped, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps | comp_residue, schematic |
 | Accumulated jitter at full range, estimate | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms | model, from .noise |
-| Ranging peak error, no mismatch, worst of five targets | 15.2 (tt) | 15.2 | 32.6 (ff_hot) | ps | model |
-| Ranging peak error, worst of 10 seeds and five targets | 83 (tt) | 83 | 153 (ss_cold) | ps | model |
-| First ring edge after en | 177.5 (ff_hot) | 181.5 | 188.8 (ss_cold) | ps | ring_start, extracted |
-| Third-cycle period error | 0.04 (ss_cold) | 0.20 | 0.33 (ff_hot) | % | ring_start, extracted |
-| Analog power, full-range conversion | 2.18 (ss_cold) | 2.32 | 2.73 (ff_hot) | mW | tdc, extracted |
+| First ring edge after en | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps | ring_start, extracted |
+| Third-cycle period error | 0.17 (ss_cold) | 0.54 | 0.20 (ff_hot) | % | ring_start, extracted |
+| Analog power, full-range conversion | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW | tdc, extracted |
 | Logic power, full-range conversion | | 2.54 | | mW | flow estimate, typical Liberty |
 | Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA | ring_start, extracted |
 | Conversion latency, STOP to CODE | | | 4 RCLK periods + 2 ns | | tdc, extracted |
 | Ring and buffers area | | 1516.7 | | um2 | drawn layout |
 
-Two rows of the specification are missed. The code error reaches 1.35 LSB at ff_hot, because the
-bin there grows by 0.3 % over the range as the bias recovers from the ring's start, while the
-trim sees only the first 5 ns (doc/notes/tdc_codes_ff_hot.md). The power at tt is 4.86 mW
-against 3 mW, most of the excess being the logic as the flow estimates it
-(doc/notes/logic_power.md). The jitter estimate misses its 0.15 LSB stretch goal at tt and
-ff_hot; it is set by the bias lines' noise, which all stages share
-(doc/notes/jitter_bias_noise.md).
+One row of the specification is missed. The power at tt is 4.95 mW against 3 mW, most of the
+excess being the logic as the flow estimates it (doc/notes/logic_power.md). The jitter estimate
+misses its 0.15 LSB stretch goal at tt and ff_hot; it is set by the bias lines' noise, which all
+stages share (doc/notes/jitter_bias_noise.md). The first two ring periods after the start run
+long (up to 3.6 % at ff_hot), which the start offset takes up; from the third period on the bin
+holds within 0.2 % of its trimmed value to 16 ns (doc/notes/bin_hold.md).
+
+A STOP edge that comes less than the dead time after an earlier STOP edge is lost, and this holds
+for an earlier edge before START too. A background photon up to 0.73 ns before the laser shot can
+therefore hide a return in the first 0.73 ns of the range.
+
+### Ranging peak error
 
 The ranging peak error is the error of the centroid of a histogram of 20,000 returns with a
-150 ps rms spread over 20,000 ambient counts, for targets at 0.3, 0.9, 1.5, 2.1 and 2.35 m,
-with the model's DNL, INL and jitter and chop alternating. It has no row. The 2.35 m target lies
-within a few codes of the range end, where the centroid's window is cut, so the worst figures are
-an upper bound for targets inside the range.
+150 ps rms spread over 20,000 ambient counts, with the model's DNL, INL and jitter and chop
+alternating. It has no row. A target counts as inside the range when the centroid's 17-code
+window lies within codes 1 to 255 (about 0.08 to 2.31 m). The error below is the peak's time
+less the target's, in ps, from the model bench of the same CI run; the 2.35 m target is shown
+apart, because its window is cut by the range end.
+
+| Target | tt, no mismatch | ss_cold, no mismatch | ff_hot, no mismatch |
+|---|---|---|---|
+| 0.3 m | -13.1 | -1.2 | -22.3 |
+| 0.6 m | -12.6 | -1.8 | -19.4 |
+| 0.9 m | -8.4 | +0.2 | -13.8 |
+| 1.2 m | -7.5 | -1.1 | -11.8 |
+| 1.5 m | -5.7 | -1.0 | -8.5 |
+| 1.8 m | -1.3 | +0.1 | -3.2 |
+| 2.1 m | +0.5 | +0.3 | -0.2 |
+| worst inside the range, worst of 10 seeds | 23.0 | 8.7 | 25.1 |
+| 2.35 m (range end), worst of 10 seeds | 91.1 | 158.4 | 129.5 |
 
 ## Conversion timing
 
@@ -118,8 +136,8 @@ A conversion runs as follows.
    RCLK, and the fourth RCLK rising edge after it loads CODE, VALID and OVER, at most four RCLK
    periods and about 2 ns after the STOP. They hold until RST_N falls.
 
-The code counts LSBs from START, less a fixed alignment that puts a STOP at START between codes 0
-and 4. The start offset at each corner is in the table above; ranging software subtracts it, as
+The code counts LSBs from START, less a fixed alignment that puts a STOP just after START
+between codes 0 and 4. The start offset at each corner is in the table above; ranging software subtracts it, as
 the tdc bench does.
 
 ## Layout
@@ -132,14 +150,15 @@ through signoff (112 devices, 14 ports). The other blocks are schematic.
 
 ## Curves
 
-Code against interval at the three corners, start offset subtracted (tdc bench, extracted ring,
-CI run of commit 5545daf; `doc/plot_transfer.py`):
+Code against interval at the three corners, with the offset conversions of the bisection near
+zero (tdc bench, extracted ring, CI run of commit 149e891; `doc/plot_transfer.py`):
 
 ![code against interval](tdc_transfer.png)
 
 DNL and INL of the worst seed, and the histogram of a target at 1.5 m for that seed (model bench,
-CI run of commit 5545daf, ff_hot seed 8; `doc/plot_dnl.py --worst`). The first bin is the
-widest, and the INL falls by about 0.7 LSB over the range as the bin grows:
+CI run of commit 149e891, ff_hot seed 8; `doc/plot_dnl.py --worst`). The first bin is the
+widest, and the INL falls by about 0.6 LSB over the range, most of it in the first codes, where
+the ring's first periods run long:
 
 ![DNL and INL of the worst seed](dnl_inl.png)
 
