@@ -22,7 +22,8 @@ Stages 1 to 3 of the ring are two-device stacks, a starve device shared by the s
 and the main inverter. Only stage 0 is gated: with en low it holds its outputs at the rest state
 against its inputs, so the ring draws no current and the first edge comes one stage delay after
 en. The edge gate takes its second-sample delays partly from the ring's bias, so they follow the
-trimmed bin.
+trimmed bin. A mutex of two kit gates on the START and STOP pins decides which came first, so a
+STOP shortly before START is refused however long the strobe's own delay path is.
 
 ## Results
 
@@ -179,10 +180,11 @@ not built yet. There are two configurations:
 | signoff/homingtimer.toml | models | the whole TDC on transistors, the ring extracted from its layout and the other blocks from their schematics, the logic in d_cosim; the model; the RTL benches and the logic's flow |
 | signoff/tdc_ring.toml | analog | the drawn ring: DRC, LVS, extraction and ring_lsb on the extracted ring with the schematic bias, comparators and prescaler as loads |
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy: the N zone ending two
-positions early in the logic (caught by logic_bench), the ring's kick compensation gates swapped
-(ring_settling), stage 0's gating NMOS at 2u for 20u (dnl_nominal, 0.84 LSB at ss_cold in the CI
-run of commit 5545daf) and, in signoff/tdc_ring.toml, two phase wires swapped in the layout (LVS).
+The planted faults are patches in tests/faults/ that signoff applies to a copy, each caught in the
+CI run of commit 149e891: the N zone ending two positions early in the logic (logic_bench, 60
+failures), the ring's kick compensation gates swapped (ring_settling, 11.5 % at ff_hot and 3.8 %
+at tt), stage 0's gating NMOS at 2u for 20u (dnl_nominal, 0.79 LSB at ss_cold) and, in
+signoff/tdc_ring.toml, two phase wires swapped in the layout (LVS).
 
 ## Benches
 
@@ -206,26 +208,28 @@ writes the capture skews and the logic power that the RTL and tdc benches read
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
 
-In the CI run of commit 5545daf the spec group of signoff/homingtimer.toml took 1,927 s and its
-faults 401 s, 38.8 minutes in all, with signoff/tdc_ring.toml running beside it on the same 8
-cores. That is over the 30 minutes that the whole sign-off is meant to take. The model bench adds
-58.6 minutes of CPU over its 33 runs (about 75 s a seeded run and 200 s a nominal run, which also
-carries the ring over the whole range), and its planted fault reruns one nominal run. The bench
-order now starts the tdc, model and flow benches first, so the short runs fill the cores at the
-end; the cuts still to make are in the model's seeded trim and in the tdc bench's eleven
-conversions a corner. CPU time by bench (`python3 benches/cpu_times.py
+In the CI run of commit 149e891 the spec group of signoff/homingtimer.toml took 2,308 s and its
+faults 739 s, 50.8 minutes in all, with signoff/tdc_ring.toml running beside it on the same 8
+cores, and `make zones` running beside both for their first 19 CPU-minutes. That is well over the
+30 minutes that the whole sign-off is meant to take. The tdc bench now costs about 48 CPU-minutes
+a corner: a trim on 17.8 ns ring runs, six bisection conversions one after another and ten
+conversions on the other three workers. Every ring trim now runs to 16.5 ns past en, which
+quadrupled lsb_trim and ring_start, and the ring compensation fault reruns ring_start at every
+corner (739 s of faults against 401 s before). The cuts still to make are in comp_residue's 90
+runs, the model's seeded trim and the tdc bench's readout tail, which holds a 5 ps step through
+four idle RCLK periods. CPU time by bench (`python3 benches/cpu_times.py
 build/signoff/homingtimer/spec`; deck times are taken from their files, so they count waiting for
 a core):
 
 | Bench | Runs | CPU time (min) |
 |---|---|---|
-| tdc | 3 | 132.2 |
-| comp_residue | 90 | 67.5 |
-| model | 33 | 58.6 |
-| flow | 1 | 4.7 |
-| ring_start | 3 | 3.9 |
-| lsb_trim | 3 | 2.7 |
-| logic | 1 | 0.7 |
+| tdc | 3 | 145.4 |
+| model | 33 | 69.3 |
+| comp_residue | 90 | 56.0 |
+| ring_start | 3 | 12.8 |
+| lsb_trim | 3 | 11.2 |
+| flow | 1 | 3.8 |
+| logic | 1 | 0.5 |
 
 ## Layout of the repository
 
