@@ -78,9 +78,9 @@ power row misses because the flow's estimate of the logic is 2.54 mW (doc/notes/
 The jitter estimate is set by the bias lines' noise, which every stage shares
 (doc/notes/jitter_bias_noise.md).
 
-The crossing corners were last run with `make crossings` on commit 7b12cfa, before the edge
-gate's mutex, the phase routes and the full-range trim (doc/crossings.md); they were not rerun on
-this design and stand in `signoff/pending`. The design review (doc/design_review.rst) lists the
+The tdc bench at the four split supplies was rerun outside CI on commit b60d3db and met every
+row, 0.86 LSB at worst (doc/crossings.md). The block benches at the other crossing corners were
+last run on commit 7b12cfa and were not rerun on this design; they stand in `signoff/pending`. The design review (doc/design_review.rst) lists the
 budgets that the design misses: the bin's hold over a conversion (R23), the unstarved stage at
 54.0 ps at ss 1.08 V against 52 ps, stage 0's bins up to 4.8 ps off the others on the drawn ring
 against 1.25 ps, the starve devices out of saturation at the top of the ITRIM range, and three

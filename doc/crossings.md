@@ -92,3 +92,19 @@ The previous run, on the schematic ring before the kick capacitors were widened,
 The power row holds at tt only and is not applied here. Both high-VDDA splits draw more than 3 mW (3.22 mW at ss and 3.17 mW at ff, with the logic estimate), against 2.68 and 2.41 mW at the high-VDDD splits.
 
 The trim reached the 62.5 ps LSB at every crossing. ss_split_high_logic (ss, VDDA 1.08 V, -20 C) needs the most ITRIM, 55.5 uA, about 3.5 times the typical 16 uA, and ff_split_high_analog the least, 4.4 uA, about 0.28 times. Both lie inside the range of 0.2 to 5 times typical.
+
+## tdc bench at split supplies, current design
+
+`signoff sim benches/crossings.toml tdc --corner ss_split_high_analog,ss_split_high_logic,ff_split_high_analog,ff_split_high_logic -j 2`,
+run outside CI on commit b60d3db (extracted ring, other blocks schematic). Every row is met. The
+block benches at the other crossings were not rerun on this design.
+
+| Crossing | code_error_lsb | nonmonotonic | offset (ps) | first code | range from START (ns) | pairs straddled |
+|---|---|---|---|---|---|---|
+| ss, VDDA 1.32 V, VDDD 1.08 V | 0.525 | 0 | -150.4 | 2 | 15.85 | 0 of 2 |
+| ss, VDDA 1.08 V, VDDD 1.32 V | 0.463 | 0 | -224.6 | 4 | 15.78 | 2 of 2 |
+| ff, VDDA 1.32 V, VDDD 1.08 V | 0.401 | 0 | -123.1 | 2 | 15.88 | 2 of 2 |
+| ff, VDDA 1.08 V, VDDD 1.32 V | 0.862 | 0 | -173.8 | 3 | 15.83 | 0 of 2 |
+
+The placement offsets follow the process corner, so at the two crossings whose offset differs
+from it by about one LSB the half-LSB pairs did not fall either side of their zone edges.
