@@ -21,6 +21,11 @@ BINS_END_NS = 4.2
 FULL_END_NS = 16.8
 TRIM_TOLERANCE = 0.02
 TRIM_STEPS = 3
+# Ring transients at 5 ps steps. Gear's error at 5 ps lengthens every bin by the same fraction
+# (trim deck at tt: settled period 499.95, 500.07 and 500.81 ps at 1, 2 and 5 ps steps, the first
+# three periods off alike), so the trim takes it up and DNL and INL, ratios to the mean bin, do
+# not see it.
+MAX_STEP = "5p"
 # A target counts as inside the range when the 17 codes of its centroid window all lie in codes
 # 1 to 255 at the nominal LSB (model.inside_range). The others are printed apart as the range
 # end, where the cut window pulls the peak.
@@ -139,13 +144,13 @@ def trimmed_ring(header, netlist, folder, stop_ns):
 
     def lsb(itrim_ua):
         waves = ring.simulate(header, netlist, folder, itrim_ua, stop_ns=stop_ns,
-                              name=f"trim{len(runs)}")
+                              name=f"trim{len(runs)}", max_step=MAX_STEP)
         times, bins = window_bins(waves)
         runs[itrim_ua] = (times, bins, waves)
         return float(np.mean(bins)) * 1e12
 
     low, high = (ring.TYPICAL_ITRIM_UA * ratio for ratio in ring.ITRIM_RANGE)
-    itrim_ua, lsb_ps = ring.search(lsb, low, high, ring.start_current(), LSB * 1e12,
+    itrim_ua, lsb_ps = ring.search(lsb, low, high, ring.start_current(MAX_STEP), LSB * 1e12,
                                    TRIM_TOLERANCE, TRIM_STEPS, slope=ring.TRIM_SLOPE)
     return (itrim_ua, lsb_ps, *runs[itrim_ua], len(runs))
 

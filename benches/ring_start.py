@@ -12,12 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from homingtimer import ring, spice  # noqa: E402
 
 LAG_AT_NS = (2.0, 16.0)
+# 5 ps steps, as in the tdc bench: the first edge moves under 2 ps from 2 ps steps, and the
+# period error, lag and hold are taken against the same run's own trimmed bin
+MAX_STEP = "5p"
 HOLD_NS = 16.0
 
 
 def main():
     header, netlist, folder = ring.signoff_paths()
-    itrim_ua, lsb_ps, waves = ring.trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8)
+    itrim_ua, lsb_ps, waves = ring.trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8,
+                                        max_step=MAX_STEP)
     start = ring.enable_time(waves)
     first = ring.first_edges(waves, start)
     ring.check_order(first)
@@ -40,7 +44,8 @@ def main():
     swing = float(np.max(waves["a1"][settled]) - np.min(waves["a1"][settled]))
 
     # rest current of ring and buffers, en held low
-    rest = ring.simulate(header, netlist, folder, itrim_ua, stop_ns=3.0, name="rest", enable=False)
+    rest = ring.simulate(header, netlist, folder, itrim_ua, stop_ns=3.0, name="rest", enable=False,
+                         max_step=MAX_STEP)
     rest_ua = ring.rest_current(rest, 2e-9) * 1e6
 
     print(f"first_edge_ps = {(first['ph4'] - start) * 1e12:.3f}")

@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,19 +21,24 @@ COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
 TOP = ROOT / "analog" / "homingtimer.spice"
 CAPTURE_TREE = ROOT / "logic" / "flow" / "capture_tree.csv"
 LOGIC_POWER = ROOT / "logic" / "flow" / "logic_power.csv"
-WORKERS = 4
+WORKERS = 5
 MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the integration error
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
-T_START = 4e-9           # after POR_N and up to two RST_N pulses
-# stop to done, at most: the edge_gate deck at ss 1.08 V 85 C gave strobe_delay 1.11 ns and
-# t2 0.60 ns (make crossings, schematic); done itself was not measured
+POR_RISE = 0.3e-9
+# one RST_N rise gives chop 1, two give chop 0; the last rise 2 ns before START
+RESET = {1: [(0.6e-9, 1)], 0: [(0.4e-9, 1), (0.7e-9, 0), (1.0e-9, 1)]}
+T_START = 3e-9
+# RCLK is phased to each conversion: its first rise comes DONE_BY after STOP. STOP to done
+# (done_a, half supply) was 1.93 ns at ss_cold, 1.27 at tt and 0.95 at ff_hot on interval 7 of
+# the CI run of 149e891; each conversion measures it and fails if done comes later.
 DONE_BY = 3e-9
 LOAD_EDGE = 4            # done passes three registers, the fourth RCLK rise loads CODE
-READ_AFTER = 1e-9        # load edge to the end of the transient
+READ_AFTER = 0.5e-9      # load edge to the end of the transient
 AFTER_RANGE = 16.5e-9
 OFFSET_LOW = 0.5 * LSB   # the bisection's first stop, clear of START's flop aperture
-OFFSET_STEPS = 4         # a sixteenth of an LSB
+OFFSET_ROUNDS = 2        # two rounds of quarters leave a sixteenth of an LSB
+OFFSET_WAYS = 4
 HOLD_STOP = 3            # the plan's interval whose transient holds STOP high across START
 EARLY_STOP = 5           # and the one whose first STOP rises 100 ps before START
 
@@ -54,9 +60,12 @@ def pulse_pwl(edges, high):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def clock_pwl(period, stop, high):
+def clock_pwl(period, rise, stop, high):
+    """A clock low from 0, rising at rise and every period either side of it, up to stop."""
+    time = rise - period * math.floor(rise / period)
+    if time < 2 * EDGE:
+        time += period
     points = [(0.0, 0.0)]
-    time = period / 2
     level = 0.0
     while time < stop:
         points.append((time, level))
@@ -66,12 +75,14 @@ def clock_pwl(period, stop, high):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+def first_readout(stop_time):
+    """The first RCLK rise after a STOP at stop_time."""
+    return stop_time + DONE_BY
+
+
 def readout_end(stop_time):
     """End of a conversion's transient, just after the RCLK rise that loads CODE."""
-    # RCLK rises at RCLK_PERIOD / 2 + k RCLK_PERIOD; an early done only loads an edge sooner
-    first = RCLK_PERIOD / 2 + RCLK_PERIOD * math.ceil((stop_time + DONE_BY - RCLK_PERIOD / 2)
-                                                      / RCLK_PERIOD - 1e-9)
-    return first + (LOAD_EDGE - 1) * RCLK_PERIOD + READ_AFTER
+    return first_readout(stop_time) + (LOAD_EDGE - 1) * RCLK_PERIOD + READ_AFTER
 
 
 def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False, early_stop=1.5e-9):
@@ -81,8 +92,7 @@ def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=Fals
     stop_time = T_START + interval
     end = readout_end(stop_time)
 
-    # one RST_N rise gives chop 1, two give chop 0
-    reset = [(1.5e-9, 1)] if chop else [(1.0e-9, 1), (1.8e-9, 0), (2.6e-9, 1)]
+    reset = RESET[1 if chop else 0]
     # a STOP before START, ignored; at 100 ps it is still high when START rises
     stops = [(T_START - early_stop, 1), (T_START - early_stop + 0.5e-9, 0)]
     if hold_stop:
@@ -107,11 +117,11 @@ vstart start_src 0 pwl({pulse_pwl([(T_START, 1)], vdd)})
 rstart start_src start 50
 vstop stop_src 0 pwl({pulse_pwl(stops, vdd)})
 rstop stop_src stop 50
-vpor por_src 0 pwl({pulse_pwl([(0.5e-9, 1)], vddd)})
+vpor por_src 0 pwl({pulse_pwl([(POR_RISE, 1)], vddd)})
 rpor por_src por_n 50
 vrst rst_src 0 pwl({pulse_pwl(reset, vddd)})
 rrst rst_src rst_n 50
-vrclk rclk_src 0 pwl({clock_pwl(RCLK_PERIOD, end, vddd)})
+vrclk rclk_src 0 pwl({clock_pwl(RCLK_PERIOD, first_readout(stop_time), end, vddd)})
 rrclk rclk_src rclk 50
 xdut vdda vddd 0 itrim start stop por_n rst_n rclk code0 code1 code2 code3 code4 code5 code6 code7
 + valid over homingtimer
@@ -129,7 +139,7 @@ xlo over 0 cparasitic c=5f
 * ground from every node (12 pA at 1.2 V) lets it converge.
 .option method=gear reltol=1e-4 rshunt=1e11
 .control
-save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p)
+save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p) v(xdut.done_a)
 tran 5p {end:.6e} 0 {MAX_STEP}
 """
 
@@ -147,6 +157,10 @@ def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_st
     deck += "meas tran vv find v(valid) at=$&tend\nmeas tran vo find v(over) at=$&tend\n"
     deck += "".join(f'echo "bit{k} = $&b{k}"\n' for k in range(8))
     deck += 'echo "valid_v = $&vv"\necho "over_v = $&vo"\n'
+    if not expect_over:
+        # a conversion that never raises done fails here, with its log
+        deck += f"meas tran td when v(xdut.done_a)={vddd / 2:.4g} rise=1\n"
+        deck += 'echo "done_s = $&td"\n'
     if power:
         window = (T_START, T_START + 16e-9)
         deck += (f"meas tran ia avg i(vdda) from={window[0]:.6e} to={window[1]:.6e}\n"
@@ -159,6 +173,14 @@ def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_st
                             level(figures, "over_v", vddd) == 1, expect_over)
     if power:
         conversion.power = -(figures["current_vdda"] * vdd + figures["current_vddd"] * vddd)
+    conversion.done = None
+    if not expect_over:
+        if "done_s" not in figures:
+            raise spice.SimulationError("done_s missing from the conversion log")
+        conversion.done = figures["done_s"] - stop_time
+    if conversion.done is not None and conversion.done > DONE_BY - 0.1e-9:
+        raise spice.SimulationError(f"done {conversion.done * 1e9:.3f} ns after STOP, too close to "
+                                    f"the first RCLK rise at {DONE_BY * 1e9:.1f} ns")
     return conversion
 
 
@@ -255,28 +277,37 @@ def main():
         name, interval, chop, options = job
         return run_conversion(header, netlist, itrim, dclk, interval, chop, work / name, **options)
 
-    # Start offset by bisection, in one chop state so that one comparator owns the transition.
-    # Its conversions are short and run one after another on one worker beside the intervals.
-    def bisect():
-        count = []
-
-        def offset_runs(intervals):
-            runs = []
-            for interval in intervals:
-                runs.append(convert((f"offset_{len(count)}", interval, 0, {})))
-                count.append(interval)
-            return runs
-
-        return transition_offset(offset_runs, OFFSET_LOW, LSB, OFFSET_STEPS)
+    # Start offset by bisection in two rounds of quarters, in one chop state so that one
+    # comparator owns the transition. Its first round is queued ahead of the intervals, which run
+    # long first; its second round comes last.
+    count = []
+    queued = threading.Event()
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        chain = pool.submit(bisect)
-        conversions = list(pool.map(convert, jobs))
-        try:
-            offset, offset_runs = chain.result()
-            offset_error = None
-        except (ValueError, spice.SimulationError) as error:
-            offset, offset_runs, offset_error = placement(), [], str(error)
+        def offset_round(intervals):
+            futures = []
+            for interval in intervals:
+                futures.append(pool.submit(convert, (f"offset_{len(count)}", interval, 0, {})))
+                count.append(interval)
+            queued.set()
+            return [future.result() for future in futures]
+
+        def search():
+            try:
+                return transition_offset(offset_round, OFFSET_LOW, LSB, OFFSET_ROUNDS, OFFSET_WAYS)
+            finally:
+                queued.set()
+
+        with ThreadPoolExecutor(max_workers=1) as side:
+            chain = side.submit(search)
+            queued.wait()
+            futures = [pool.submit(convert, job) for job in jobs]
+            conversions = [future.result() for future in futures]
+            try:
+                offset, offset_runs = chain.result()
+                offset_error = None
+            except (ValueError, spice.SimulationError) as error:
+                offset, offset_runs, offset_error = placement(), [], str(error)
 
     names = [job[0] for job in jobs]
     for name, conversion in sorted(zip(names, conversions), key=lambda pair: pair[1].interval):
@@ -310,6 +341,10 @@ def main():
     print(f"first_code = {first}")
     print(f"range_from_start_ns = {(offset + 256 * LSB) * 1e9:.4f}")
     print(f"lsb_trimmed_ps = {trimmed_ps:.3f}")
+    dones = [run.done for run in conversions + offset_runs if run.done is not None]
+    print(f"# STOP to done_a at half supply, worst of {len(dones)} conversions; RCLK's first "
+          f"rise comes {DONE_BY * 1e9:.1f} ns after STOP")
+    print(f"stop_to_done_ns = {max(dones) * 1e9:.3f}")
     error = MISSING if offset_error else worst_code_error(conversions, offset, LSB)
     print(f"code_error_lsb = {error:.3f}")
     print(f"nonmonotonic = {nonmonotonic(conversions, LSB)}")

@@ -12,9 +12,11 @@ from homingtimer import model, spice
 PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
 TYPICAL_ITRIM_UA = 16.0
-# First guesses of the ITRIM search only: ring_start's trims on the extracted ring, and
+# First guesses of the ITRIM search only, by the transient's largest step: the full-range trims
+# on the extracted ring in the CI run of 149e891, lsb_trim's at 2 ps and the tdc bench's at 5 ps
+START_ITRIM_UA = {"2p": {"tt": 14.0, "ss_cold": 54.68, "ff_hot": 4.451},
+                  "5p": {"tt": 14.05, "ss_cold": 55.29, "ff_hot": 4.467}}
 # d ln(LSB) / d ln(ITRIM) near 62.5 ps at tt
-START_ITRIM_UA = {"tt": 14.0, "ss_cold": 54.68, "ff_hot": 4.451}
 TRIM_SLOPE = -0.4
 ITRIM_RANGE = (0.2, 5.0)
 ANALOG = Path(__file__).resolve().parents[1] / "analog"
@@ -424,17 +426,18 @@ def trim(header, netlist, folder, target_ps=62.5, rel_tol=0.001, steps=8, max_st
         return full_range_width(waves, partial=True)
 
     low, high = (TYPICAL_ITRIM_UA * ratio for ratio in ITRIM_RANGE)
-    itrim_ua, _ = search(width, low, high, start_current(), target_ps, rel_tol, steps,
+    itrim_ua, _ = search(width, low, high, start_current(max_step), target_ps, rel_tol, steps,
                          slope=TRIM_SLOPE)
     waves = next(w for i, w in runs if i == itrim_ua)
     trim.runs = len(runs)
     return itrim_ua, full_range_width(waves), waves
 
 
-def start_current():
+def start_current(max_step="2p"):
     """The search's first ITRIM at the corner that signoff gives, inside the pin's range."""
     low, high = (TYPICAL_ITRIM_UA * ratio for ratio in ITRIM_RANGE)
-    start = START_ITRIM_UA.get(os.environ.get("SIGNOFF_CORNER", ""), TYPICAL_ITRIM_UA)
+    starts = START_ITRIM_UA.get(max_step, {})
+    start = starts.get(os.environ.get("SIGNOFF_CORNER", ""), TYPICAL_ITRIM_UA)
     return min(max(start, low), high)
 
 

@@ -31,17 +31,19 @@ def check_conversion(conversion):
         raise ValueError(f"interval {conversion.interval!r} is not finite")
 
 
-def transition_offset(convert, low, lsb, steps=4):
-    """Start offset in seconds from the code transition just after low, found by bisection.
+def transition_offset(convert, low, lsb, rounds=2, ways=4):
+    """Start offset in seconds from the code transition just after low, found by bisection in
+    rounds that each cut the bracket into ways parts.
 
-    convert takes a list of intervals and returns their Conversions. The first call converts
-    low and low + lsb; each of the steps calls after it converts one interval and halves the
-    bracket about the transition from the code at low to the next code, so four steps leave a
+    convert takes a list of intervals and returns their Conversions, so that a round's
+    conversions can run side by side. The first round converts low, low + lsb and the ways - 1
+    points between them; each later round converts the ways - 1 points inside the bracket left
+    about the transition from the code at low to the next code, so two rounds of quarters leave a
     sixteenth of an LSB. The offset is the interval that an ideal converter would code 0 from,
     so that T ideally codes floor((T - offset) / lsb). Returns (offset, conversions).
     """
-    if not lsb > 0 or steps < 1:
-        raise ValueError("bisection needs a positive lsb and one step or more")
+    if not lsb > 0 or rounds < 1 or ways < 2:
+        raise ValueError("the search needs a positive lsb, one round or more and two ways or more")
     seen = []
 
     def code_at(intervals):
@@ -55,19 +57,24 @@ def transition_offset(convert, low, lsb, steps=4):
             seen.append(conversion)
         return [conversion.code for conversion in results]
 
-    below, high_code = code_at([low, low + lsb])
-    if high_code <= below:
-        raise ValueError(f"codes {below} and {high_code} one LSB apart: no transition to bisect")
-    left, right = low, low + lsb
-    for _ in range(steps):
-        middle = 0.5 * (left + right)
-        (code,) = code_at([middle])
-        if code < below:
-            raise ValueError(f"code {code} at {middle:.4g} s is below {below} at {low:.4g} s")
-        if code == below:
-            left = middle
-        else:
-            right = middle
+    def inside(left, right):
+        return [left + (right - left) * k / ways for k in range(1, ways)]
+
+    points = [low] + inside(low, low + lsb) + [low + lsb]
+    codes = code_at(points)
+    below = codes[0]
+    if codes[-1] <= below:
+        raise ValueError(f"codes {below} and {codes[-1]} one LSB apart: no transition to search")
+    for round_ in range(rounds):
+        if round_:
+            middle = inside(left, right)
+            points = [left] + middle + [right]
+            codes = [below] + code_at(middle) + [above]
+        if min(codes) < below:
+            raise ValueError(f"code {min(codes)} inside the bracket is below {below} at {low:.4g} s")
+        # the first point past the code at low closes the bracket
+        first = next(k for k, code in enumerate(codes) if code > below)
+        left, right, above = points[first - 1], points[first], codes[first]
     return 0.5 * (left + right) - (below + 1) * lsb, seen
 
 

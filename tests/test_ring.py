@@ -365,6 +365,26 @@ def test_trim_sets_the_full_range_width(tmp_path, monkeypatch):
     assert all(stop >= ring.RANGE_NS for _, stop in calls)
 
 
+def test_trim_starts_from_its_step_and_corner(tmp_path, monkeypatch):
+    starts = []
+
+    def simulate(header, netlist, folder, itrim_ua, stop_ns=5.0, name="ring", max_step="2p", **_):
+        starts.append((itrim_ua, max_step))
+        return ring_waves(62.5e-12, stop=(stop_ns + 0.2) * 1e-9)
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    ring.trim("h", "n", tmp_path, max_step="5p")
+    assert starts[0][0] == pytest.approx(ring.START_ITRIM_UA["5p"]["ss_cold"])
+    assert starts[0][1] == "5p"
+    ring.trim("h", "n", tmp_path)
+    assert starts[-1][0] == pytest.approx(ring.START_ITRIM_UA["2p"]["ss_cold"])
+    # no first guess for this step or corner: typical
+    assert ring.start_current("7p") == ring.TYPICAL_ITRIM_UA
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert ring.start_current("5p") == ring.TYPICAL_ITRIM_UA
+
+
 def test_simulate_puts_en_where_the_direct_decks_had_it(tmp_path, monkeypatch):
     runs = []
 

@@ -30,8 +30,16 @@ def test_offset_to_a_sixteenth(offset):
     calls = []
     found, seen = transition_offset(converter(offset, log=calls), 4.5 * LSB, LSB)
     assert abs(found - offset) <= LSB / 32 + 1e-18
-    assert [len(call) for call in calls] == [2, 1, 1, 1, 1]
-    assert len(seen) == 6
+    assert [len(call) for call in calls] == [5, 3]
+    assert len(seen) == 8
+
+
+@pytest.mark.parametrize("rounds, ways, count", [(4, 2, [3, 1, 1, 1]), (1, 16, [17])])
+def test_offset_other_splits_reach_a_sixteenth(rounds, ways, count):
+    calls = []
+    found, _ = transition_offset(converter(-140.6e-12, log=calls), 0.5 * LSB, LSB, rounds, ways)
+    assert abs(found + 140.6e-12) <= LSB / 32 + 1e-18
+    assert [len(call) for call in calls] == count
 
 
 def test_offset_sign_and_scale():
@@ -54,10 +62,16 @@ def test_offset_rejects_bad_conversions():
         return converter(0.0)(intervals)[:1]
 
     def backwards(intervals):
-        return [Conversion(t, 9 if len(intervals) == 2 and t == intervals[1] else
-                           (5 if len(intervals) == 2 else 4), True, False) for t in intervals]
+        # the first round codes 5 at low and 9 at low + LSB; a later point codes 4
+        first = len(intervals) == 5
+        return [Conversion(t, (5 if k == 0 else 9) if first else 4, True, False)
+                for k, t in enumerate(intervals)]
 
-    for convert in (dead, flat, short, backwards):
+    def backwards_inside(intervals):
+        codes = [5, 4, 5, 9, 9] if len(intervals) == 5 else [5, 5, 5]
+        return [Conversion(t, code, True, False) for t, code in zip(intervals, codes)]
+
+    for convert in (dead, flat, short, backwards, backwards_inside):
         with pytest.raises(ValueError):
             transition_offset(convert, 0.5 * LSB, LSB)
     with pytest.raises(ValueError):

@@ -1,4 +1,4 @@
-"""The end of a tdc conversion's transient: the RCLK rise that loads CODE, one ns later."""
+"""The readout of a tdc conversion: RCLK phased to the STOP, and the transient's end."""
 
 import importlib.util
 from pathlib import Path
@@ -11,28 +11,53 @@ tdc_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tdc_bench)
 
 
+def edges(text):
+    """Rise and fall times (start of each ramp) of a clock PWL, from its points."""
+    values = [float(word) for word in text.split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises, falls = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 > v0:
+            rises.append(t0)
+        elif v1 < v0:
+            falls.append(t0)
+    return points, rises, falls
+
+
 @pytest.mark.parametrize("stop_ns, end_ns", [
-    (4.0, 23.0),      # done by 7 ns, edges 10, 14, 18, load at 22
-    (4.2656, 23.0),
-    (7.0, 23.0),      # done by 10 ns, on an edge: that edge is the first
-    (7.01, 27.0),     # just after it: one period later
-    (8.0, 27.0),
-    (20.5, 39.0),     # the stop after the range
+    (3.0, 18.5),      # first rise at 6 ns, load at 18, read 0.5 ns later
+    (3.2656, 18.7656),
+    (20.5, 36.0),     # the stop after the range
 ])
 def test_known_ends(stop_ns, end_ns):
     assert tdc_bench.readout_end(stop_ns * 1e-9) == pytest.approx(end_ns * 1e-9, abs=1e-15)
 
 
-def test_load_edge_after_done_and_window_bounded():
+@pytest.mark.parametrize("stop_ns", [3.0, 3.03, 7.9, 11.0, 19.0])
+def test_clock_rises_after_done_bound(stop_ns):
+    stop = stop_ns * 1e-9
     period = tdc_bench.RCLK_PERIOD
-    for step in range(400):
-        stop = 4e-9 + step * 0.05e-9
-        end = tdc_bench.readout_end(stop)
-        load = end - tdc_bench.READ_AFTER
-        first = load - 3 * period
-        # the first of the four edges comes at or after done's bound, and less than a period later
-        assert stop + tdc_bench.DONE_BY - 1e-15 <= first < stop + tdc_bench.DONE_BY + period
-        assert ((first - period / 2) / period) == pytest.approx(round((first - period / 2) / period))
+    end = tdc_bench.readout_end(stop)
+    points, rises, falls = edges(tdc_bench.clock_pwl(period, tdc_bench.first_readout(stop), end, 1.2))
+    assert points[0] == (0.0, 0.0)
+    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
+    first = stop + tdc_bench.DONE_BY
+    after = [rise for rise in rises if rise >= stop]
+    # the first rise after STOP is the done bound, and the load edge ends the run
+    assert after[0] == pytest.approx(first, abs=1e-15)
+    assert after[tdc_bench.LOAD_EDGE - 1] == pytest.approx(first + 3 * period, abs=1e-15)
+    assert end - after[tdc_bench.LOAD_EDGE - 1] == pytest.approx(tdc_bench.READ_AFTER, abs=1e-15)
+    # 250 MHz, half high: no edge swapped
+    assert all(b - a == pytest.approx(period, abs=1e-15) for a, b in zip(rises, rises[1:]))
+    assert all(f - r == pytest.approx(period / 2, abs=1e-15) for r, f in zip(rises, falls))
+
+
+def test_clock_rise_near_zero_moves_a_period():
+    period = tdc_bench.RCLK_PERIOD
+    _, rises, _ = edges(tdc_bench.clock_pwl(period, 2 * period + 0.05e-9, 3 * period, 1.2))
+    assert rises[0] == pytest.approx(period + 0.05e-9, abs=1e-15)
+    _, rises, _ = edges(tdc_bench.clock_pwl(period, 2 * period + 0.3e-9, 3 * period, 1.2))
+    assert rises[0] == pytest.approx(0.3e-9, abs=1e-15)
 
 
 def test_logic_power_read(tmp_path):

@@ -1,0 +1,57 @@
+# Sign-off time
+
+The whole `signoff run` of both configurations is meant to take 30 minutes on 8 cores. The CI run
+of 149e891 took 50.8 minutes (spec 2,308 s, faults 739 s), with `make zones` beside it for its first
+19 CPU-minutes.
+
+## Where the time goes
+
+Every transient here is held to its largest step. The lsb_trim deck at tt (extracted ring with
+every load, 17.8 ns, run alone, ngspice 45):
+
+| Largest step | Method | Time points | Settled period | Run time |
+|---|---|---|---|---|
+| 1 ps | gear | 17,800 | 499.95 ps | 359 s (4 runs side by side) |
+| 2 ps | gear | 8,921 | 500.07 ps | 174 s |
+| 5 ps | gear | 3,586 | 500.81 ps | 91 s |
+| 10 ps | gear | 1,938 (385 rejected) | 502.78 ps | 67 s |
+| 5 ps | trap | 3,581 | 500.17 ps | 75 s |
+| 20 ps, trtol 1 | gear | 3,969 (1,915 rejected) | 500.65 ps | about 2 times the 5 ps run |
+
+- Gear's error lengthens every period by the same fraction: the first three periods at 5 ps are
+  off from the 1 ps run by 0.80, 0.88 and 0.88 ps, the settled ones by 0.86 ps. A trim at the same
+  step takes it up.
+- The load of the PSP devices is 190 s of the 211 s 2 ps run (`rusage`); KLU against Sparse 1.3,
+  reltol 1e-3 and bypass change nothing. The deck has 318 devices in the extracted ring (each
+  finger its own device), 284 in the edge gate's kit cells, 216 in the comparators.
+- trap at 5 ps is as accurate as gear at 2.5 ps, but the kit's runs stop with "timestep too small"
+  under trap (tool notes), so the project stays on gear.
+- A whole-TDC conversion is held to about 4 ps by its own error control while the ring runs, so a
+  10 ps largest step halves only the idle time points and adds as many rejected ones: interval 8
+  at tt gave 29,671 iterations at 5 ps and 29,614 at 10 ps, and its ring moved 1.7 ps in 12.5 ns.
+- In a conversion, the reset before START and the four RCLK periods of the readout are idle at
+  about 3.4 s a nanosecond; an offset conversion of 23 ns was 28 s up to START, 23 s of conversion
+  and 54 s of readout.
+
+## Attempt 1: steps, the conversion's timeline, the trim's first guess
+
+- model and ring_start ring runs at 5 ps instead of 2 ps, each with its first ITRIM guess at that
+  step. lsb_trim stays at 2 ps: its figure is the LSB itself. ring_start at tt, 5 ps against 2 ps:
+  first edge 150.11 against 150.34 ps, period error 0.546 against 0.538 %, lag at 16 ns 0.155
+  against 0.157 LSB, CPU 118 s against 255 s. model at tt, nominal and seeds 1 and 2, 5 ps against
+  2 ps: DNL 0.155, 0.197, 0.215 against 0.163, 0.198, 0.214 LSB; INL 0.263, 0.318, 0.317 against
+  0.265, 0.315, 0.319 LSB; jitter 0.252 against 0.253 LSB; a seed's CPU 65 to 72 s against 99 to
+  172 s in CI.
+- tdc: START 3 ns after the transient's start instead of 4, RCLK phased so that its first rise comes
+  3 ns after each STOP instead of on a fixed 250 MHz grid, and the read 0.5 ns after the load edge
+  instead of 1 ns. Each conversion measures STOP to done and fails if done comes within 0.1 ns of
+  that first rise. The trim starts from the bench's own earlier result at 5 ps, so it takes one
+  transient at each corner.
+- tdc: the start offset's bisection runs in two rounds of quarters (eight conversions) instead of
+  six halvings one after another. In CI the six halvings were the longest chain of the run, 25.5
+  minutes of the tdc bench's 32 at each corner, because each waited for a core among about 20
+  processes.
+
+At tt alone (`signoff sim ... tdc --corner tt`, beside ring_start and two model seeds), before the
+two rounds: offset −154.30 ps, code_error_lsb 0.400, power 4.9492 mW, all as in CI; STOP to done
+at most 1.306 ns; CPU 2,649 s against 2,941 s in CI.
