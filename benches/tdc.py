@@ -21,14 +21,14 @@ COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
 TOP = ROOT / "analog" / "homingtimer.spice"
 CAPTURE_TREE = ROOT / "logic" / "flow" / "capture_tree.csv"
 LOGIC_POWER = ROOT / "logic" / "flow" / "logic_power.csv"
-WORKERS = 5
+WORKERS = 4
 MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the integration error
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
 RCLK_PERIOD = 4e-9
-POR_RISE = 0.3e-9
-# one RST_N rise gives chop 1, two give chop 0; the last rise 2 ns before START
-RESET = {1: [(0.6e-9, 1)], 0: [(0.4e-9, 1), (0.7e-9, 0), (1.0e-9, 1)]}
-T_START = 3e-9
+POR_RISE = 0.2e-9
+# one RST_N rise gives chop 1, two give chop 0; the last rise 1.3 ns before START
+RESET = {1: [(0.4e-9, 1)], 0: [(0.3e-9, 1), (0.5e-9, 0), (0.7e-9, 1)]}
+T_START = 2e-9
 # RCLK is phased to each conversion: its first rise comes DONE_BY after STOP. STOP to done
 # (done_a, half supply) was 1.93 ns at ss_cold, 1.27 at tt and 0.95 at ff_hot on interval 7 of
 # the CI run of 149e891; each conversion measures it and fails if done comes later.
@@ -85,7 +85,7 @@ def readout_end(stop_time):
     return first_readout(stop_time) + (LOAD_EDGE - 1) * RCLK_PERIOD + READ_AFTER
 
 
-def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False, early_stop=1.5e-9):
+def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=False, early_stop=1.0e-9):
     vdd = float(os.environ["SIGNOFF_VDD"])
     skews = capture_tree.skew_at(capture_tree.read(CAPTURE_TREE), os.environ["SIGNOFF_CORNER"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
@@ -96,7 +96,7 @@ def conversion_deck(header, netlist, itrim, dclk, interval, chop, hold_stop=Fals
     # a STOP before START, ignored; at 100 ps it is still high when START rises
     stops = [(T_START - early_stop, 1), (T_START - early_stop + 0.5e-9, 0)]
     if hold_stop:
-        stops += [(T_START - 0.5e-9, 1), (T_START + 0.5e-9, 0)]
+        stops += [(T_START - 0.4e-9, 1), (T_START + 0.5e-9, 0)]
     stops += [(stop_time, 1), (stop_time + 0.5e-9, 0), (stop_time + 1.5e-9, 1), (stop_time + 2e-9, 0)]
     stops.sort()
 
@@ -145,7 +145,7 @@ tran 5p {end:.6e} 0 {MAX_STEP}
 
 
 def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_stop=False,
-                   early_stop=1.5e-9, expect_over=False, power=False):
+                   early_stop=1.0e-9, expect_over=False, power=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop_time = T_START + interval

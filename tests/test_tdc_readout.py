@@ -45,7 +45,8 @@ def test_clock_rises_after_done_bound(stop_ns):
     after = [rise for rise in rises if rise >= stop]
     # the first rise after STOP is the done bound, and the load edge ends the run
     assert after[0] == pytest.approx(first, abs=1e-15)
-    assert after[tdc_bench.LOAD_EDGE - 1] == pytest.approx(first + 3 * period, abs=1e-15)
+    assert tdc_bench.LOAD_EDGE == 4
+    assert after[3] == pytest.approx(first + 3 * period, abs=1e-15)
     assert end - after[tdc_bench.LOAD_EDGE - 1] == pytest.approx(tdc_bench.READ_AFTER, abs=1e-15)
     # 250 MHz, half high: no edge swapped
     assert all(b - a == pytest.approx(period, abs=1e-15) for a, b in zip(rises, rises[1:]))

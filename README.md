@@ -200,11 +200,11 @@ writes the capture skews and the logic power that the RTL and tdc benches read
 
 | Bench | What it does | Rows |
 |---|---|---|
-| tdc | trims ITRIM to 0.1 % on the mean code width over the range (bin edges 4 to 250) with the ring among every load of the TDC, measures the counter flop's clock-to-output delay, finds the start offset from the code transition just after START by bisection to 1/16 LSB (six short conversions, one chop state), and converts nine intervals at fixed times, at 0.1 to 0.9 of their bins: every fine code, the last in the top eight codes, and two pairs half an LSB apart across p's zone edge and across N's zone edge just after the half-gray junction. Each is its own transient in alternating chop states, with a STOP before START and a second STOP; one holds STOP across START, one has its early STOP 100 ps before START, and one stop comes after the range. Four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
-| lsb_trim | searches ITRIM within its range for a 62.5 ps mean code width over the range (bin edges 4 to 250, to 0.1 %) on the ring with its comparators, prescaler, edge gate and phase routes | lsb_trim, ring_lsb |
-| ring_start | starts the ring through the edge gate at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing, the lag at 2 and 16 ns against the trimmed bin, the worst period's bin against it and, with en held low, the rest current | ring_first_edge, ring_settling |
+| tdc | trims ITRIM to 0.1 % on the mean code width over the range (bin edges 4 to 250) with the ring among every load of the TDC, measures the counter flop's clock-to-output delay, finds the start offset from the code transition just after START by bisection to 1/16 LSB (two rounds of quarters, eight short conversions, one chop state), and converts nine intervals at fixed times, at 0.1 to 0.9 of their bins: every fine code, the last in the top eight codes, and two pairs half an LSB apart across p's zone edge and across N's zone edge just after the half-gray junction. Each is its own transient in alternating chop states, with a STOP before START and a second STOP; one holds STOP across START, one has its early STOP 100 ps before START, and one stop comes after the range. RCLK's first rise comes 3 ns after each STOP, and a conversion whose done comes later fails. Four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
+| lsb_trim | searches ITRIM within its range for a 62.5 ps mean code width over the range (bin edges 4 to 250, to 0.1 %) on the ring with its comparators, prescaler, edge gate and phase routes, at 2 ps steps | lsb_trim, ring_lsb |
+| ring_start | trims as lsb_trim does but at 5 ps steps, starts the ring through the edge gate at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing, the lag at 2 and 16 ns against the trimmed bin, the worst period's bin against it and, with en held low, the rest current | ring_first_edge, ring_settling |
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
-| model | trims the extracted ring to within 2 % and takes its eight bins from 2 to 4.2 ns, finds the eight comparators' time offsets in both chop states by the comp_residue method, estimates the stage and bias noise from `.noise` of stage 1 in mid-transition, then builds the code density of 1 million hits with alternating chop; the nominal run carries the ring on over 16.8 ns for the transistor LSB | dnl, inl, model_lsb, dnl_nominal, jitter and dnl_stretch (stretch) |
+| model | trims the extracted ring to within 2 % at 5 ps steps and takes its eight bins from 2 to 4.2 ns, finds the eight comparators' time offsets in both chop states by the comp_residue method, estimates the stage and bias noise from `.noise` of stage 1 in mid-transition, then builds the code density of 1 million hits with alternating chop; the nominal run carries the ring on over 16.8 ns for the transistor LSB | dnl, inl, model_lsb, dnl_nominal, jitter and dnl_stretch (stretch) |
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
 

@@ -29,7 +29,7 @@ every load, 17.8 ns, run alone, ngspice 45):
 - A whole-TDC conversion is held to about 4 ps by its own error control while the ring runs, so a
   10 ps largest step halves only the idle time points and adds as many rejected ones: interval 8
   at tt gave 29,671 iterations at 5 ps and 29,614 at 10 ps, and its ring moved 1.7 ps in 12.5 ns.
-- In a conversion, the reset before START and the four RCLK periods of the readout are idle at
+- In a conversion, the reset before START and the RCLK periods of the readout are idle at
   about 3.4 s a nanosecond; an offset conversion of 23 ns was 28 s up to START, 23 s of conversion
   and 54 s of readout.
 
@@ -55,3 +55,34 @@ every load, 17.8 ns, run alone, ngspice 45):
 At tt alone (`signoff sim ... tdc --corner tt`, beside ring_start and two model seeds), before the
 two rounds: offset −154.30 ps, code_error_lsb 0.400, power 4.9492 mW, all as in CI; STOP to done
 at most 1.306 ns; CPU 2,649 s against 2,941 s in CI.
+
+Result, CI run of 34bf722 (`.ci/run` on a fresh clone): both configurations in 2,617 s, 43.6
+minutes (homingtimer spec 2,207 s, faults 408 s; tdc_ring spec 573 s beside it). Every figure as
+before: offsets −154.30, −220.70 and −123.05 ps, code_error_lsb 0.400 to 0.401, one trim
+transient a corner, STOP to done at most 1.968 ns (ss_cold). The tdc bench still took 28.5 to 31.5
+minutes a corner and 163 CPU-minutes in all (2,873 to 3,567 s a corner, against 2,645 to 2,649 s
+for the same bench run with fewer processes beside it: with about 20 ngspice processes on 8 cores
+each runs about a quarter slower). CPU by bench: tdc 163, model 48, comp_residue about 28,
+lsb_trim 13, ring_start 7, flow 4, and ring_lsb 13 in the other configuration, about 276
+CPU-minutes, so 34.5 minutes at best on 8 cores before the faults. Not met.
+
+## Where the tdc bench's time goes
+
+An offset conversion is about 110 s at 18.5 ns; an interval at 0.9 of code 252 about 220 s at
+30 ns. Of the 18 conversions a corner, about 60 % of the CPU is the reset before START and the
+readout after done, both idle: each conversion is its own transient (one STOP a shot, as the
+specification's bench asks), and the readout needs its RCLK rises at 250 MHz. 30 minutes needs
+about 80 CPU-minutes less in all, most of it from the tdc bench.
+
+## Attempt 2: a shorter reset, four workers, and a readout register tried
+
+- START 2 ns into the transient instead of 3: POR_N at 0.2 ns, RST_N's last rise at 0.7 ns, the
+  early STOP 1.0 ns before START, the held STOP from 0.4 ns before START.
+- Four workers a corner instead of five, so that fewer processes share the cores.
+- Tried and taken back: the logic loading CODE on the third RCLK rise after done instead of the
+  fourth (the two-register synchroniser, then the load), one RCLK period less in each of the 54
+  conversions. The RTL sweep passed (18,796 conversions, no failure), but the stock flow on the
+  changed logic gave a setup slack of −9.7 ps at the slow corner (`signoff sim
+  signoff/homingtimer.toml flow`), against +18.5 ps on the logic as it is, so the logic stays.
+- comp_residue's secant stopping at a 0.2 ps bracket instead of 0.05 ps saved one transient of 18
+  at tt seed 1 and moved the residue 0.02 ps; not taken.
