@@ -84,5 +84,18 @@ about 80 CPU-minutes less in all, most of it from the tdc bench.
   conversions. The RTL sweep passed (18,796 conversions, no failure), but the stock flow on the
   changed logic gave a setup slack of −9.7 ps at the slow corner (`signoff sim
   signoff/homingtimer.toml flow`), against +18.5 ps on the logic as it is, so the logic stays.
+- Result: the CI run of 2c291d7 took 3,063 s, 51.1 minutes (homingtimer spec 2,543 s, faults
+  519 s), but it is no clean measure: the experiment below ran two and then one ngspice process
+  beside it for about 20 minutes. Its tdc bench used 174 CPU-minutes against 163. A clean run of
+  the next commit follows.
 - comp_residue's secant stopping at a 0.2 ps bracket instead of 0.05 ps saved one transient of 18
   at tt seed 1 and moved the residue 0.02 ps; not taken.
+
+## Measured and not taken
+
+- A ring netlist with each device's fingers merged into one device of m fingers (318 devices into
+  120, diffusion areas summed by net): the lsb_trim deck at tt ran in 459 s against 697 s for the
+  extracted netlist under the same load (during a CI run), but its settled period came out 1.0 %
+  longer (505.25 against 500.07 ps), so the merge as made is not exact. The sign-off simulates its
+  own extraction in any case.
+- The operating point of a whole-TDC conversion (gmin stepping) takes about 9 s of each.
