@@ -208,28 +208,26 @@ writes the capture skews and the logic power that the RTL and tdc benches read
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
 
-In the CI run of commit 149e891 the spec group of signoff/homingtimer.toml took 2,308 s and its
-faults 739 s, 50.8 minutes in all, with signoff/tdc_ring.toml running beside it on the same 8
-cores, and `make zones` running beside both for their first 19 CPU-minutes. That is well over the
-30 minutes that the whole sign-off is meant to take. The tdc bench now costs about 48 CPU-minutes
-a corner: a trim on 17.8 ns ring runs, six bisection conversions one after another and ten
-conversions on the other three workers. Every ring trim now runs to 16.5 ns past en, which
-quadrupled lsb_trim and ring_start, and the ring compensation fault reruns ring_start at every
-corner (739 s of faults against 401 s before). The cuts still to make are in comp_residue's 90
-runs, the model's seeded trim and the tdc bench's readout tail, which holds a 5 ps step through
-four idle RCLK periods. CPU time by bench (`python3 benches/cpu_times.py
+The whole sign-off is meant to take 30 minutes on 8 cores, and it does not yet (signoff/pending,
+doc/notes/signoff_time.md). The CI run of commit 34bf722 took 2,617 s for both
+configurations, 43.6 minutes: the spec group of signoff/homingtimer.toml 2,207 s and its faults
+408 s, with signoff/tdc_ring.toml beside it on the same cores (the CI run of 149e891 had taken 50.8
+minutes). The clean CI run of b4d174f, with START 2 ns into each conversion and four tdc workers, took 2,578 s, 43.0 minutes (spec 2,160 s, faults 417 s). Every ring run of ring_start and the model is at 5 ps steps,
+lsb_trim's at 2 ps. The tdc bench is still most of the time: about 48 CPU-minutes a corner in 18
+conversions, of which about 60 % is the reset before START and the readout at 250 MHz, both idle.
+CPU time by bench in the run of 34bf722 (`python3 benches/cpu_times.py
 build/signoff/homingtimer/spec`; deck times are taken from their files, so they count waiting for
 a core):
 
 | Bench | Runs | CPU time (min) |
 |---|---|---|
-| tdc | 3 | 145.4 |
-| model | 33 | 69.3 |
-| comp_residue | 90 | 56.0 |
-| ring_start | 3 | 12.8 |
-| lsb_trim | 3 | 11.2 |
-| flow | 1 | 3.8 |
-| logic | 1 | 0.5 |
+| tdc | 3 | 162.6 |
+| comp_residue | 90 | 76.3 |
+| model | 33 | 48.3 |
+| lsb_trim | 3 | 13.0 |
+| ring_start | 3 | 7.1 |
+| flow | 1 | 3.9 |
+| logic | 1 | 0.4 |
 
 ## Layout of the repository
 

@@ -86,8 +86,9 @@ about 80 CPU-minutes less in all, most of it from the tdc bench.
   signoff/homingtimer.toml flow`), against +18.5 ps on the logic as it is, so the logic stays.
 - Result: the CI run of 2c291d7 took 3,063 s, 51.1 minutes (homingtimer spec 2,543 s, faults
   519 s), but it is no clean measure: the experiment below ran two and then one ngspice process
-  beside it for about 20 minutes. Its tdc bench used 174 CPU-minutes against 163. A clean run of
-  the next commit follows.
+  beside it for about 20 minutes. Its tdc bench used 174 CPU-minutes against 163. The clean CI
+  run of b4d174f (the same circuits and benches, doc changes only) took 2,578 s, 43.0 minutes
+  (homingtimer spec 2,160 s, faults 417 s; tdc_ring spec 513 s). Not met.
 - comp_residue's secant stopping at a 0.2 ps bracket instead of 0.05 ps saved one transient of 18
   at tt seed 1 and moved the residue 0.02 ps; not taken.
 
