@@ -6,6 +6,8 @@ of 149e891 took 50.8 minutes (spec 2,308 s, faults 739 s), with `make zones` bes
 
 ## Where the time goes
 
+Every figure in this note is from the extracted ring with the other blocks schematic.
+
 Every transient here is held to its largest step. The lsb_trim deck at tt (extracted ring with
 every load, 17.8 ns, run alone, ngspice 45):
 
