@@ -15,7 +15,7 @@ setup:
 	if command -v apt-get >/dev/null; then apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ >/dev/null; fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
-	@for tool in ngspice verilator iverilog yosys signoff; do \
+	@for tool in ngspice verilator iverilog vvp yosys sta signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT"; exit 1; }
 

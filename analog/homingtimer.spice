@@ -6,24 +6,32 @@
 .subckt homingtimer VDDA VDDD VSS ITRIM START STOP POR_N RST_N RCLK
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID OVER
 
+* supply of each block through its own 0 V sense source
+vsbias VDDA vdda_bias 0
+vsring VDDA vdda_ring 0
+vscomp VDDA vdda_comp 0
+vsgate VDDA vdda_gate 0
+vspre VDDA vdda_pre 0
+vsgated VDDD vddd_gate 0
+
 * bias and ring
-xbias VDDA VSS ITRIM vbn vbp tdc_bias
-xring VDDA VSS vbn vbp en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tdc_ring
+xbias vdda_bias VSS ITRIM vbn vbp tdc_bias
+xring vdda_ring VSS vbn vbp en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tdc_ring
 
 * phase comparators, k against k+4
-xcomp0 VDDA VSS ph0 ph4 chop_a chop_b strobe q0 tdc_comparator
-xcomp1 VDDA VSS ph1 ph5 chop_a chop_b strobe q1 tdc_comparator
-xcomp2 VDDA VSS ph2 ph6 chop_a chop_b strobe q2 tdc_comparator
-xcomp3 VDDA VSS ph3 ph7 chop_a chop_b strobe q3 tdc_comparator
-xcomp4 VDDA VSS ph4 ph0 chop_a chop_b strobe q4 tdc_comparator
-xcomp5 VDDA VSS ph5 ph1 chop_a chop_b strobe q5 tdc_comparator
-xcomp6 VDDA VSS ph6 ph2 chop_a chop_b strobe q6 tdc_comparator
-xcomp7 VDDA VSS ph7 ph3 chop_a chop_b strobe q7 tdc_comparator
+xcomp0 vdda_comp VSS ph0 ph4 chop_a chop_b strobe q0 tdc_comparator
+xcomp1 vdda_comp VSS ph1 ph5 chop_a chop_b strobe q1 tdc_comparator
+xcomp2 vdda_comp VSS ph2 ph6 chop_a chop_b strobe q2 tdc_comparator
+xcomp3 vdda_comp VSS ph3 ph7 chop_a chop_b strobe q3 tdc_comparator
+xcomp4 vdda_comp VSS ph4 ph0 chop_a chop_b strobe q4 tdc_comparator
+xcomp5 vdda_comp VSS ph5 ph1 chop_a chop_b strobe q5 tdc_comparator
+xcomp6 vdda_comp VSS ph6 ph2 chop_a chop_b strobe q6 tdc_comparator
+xcomp7 vdda_comp VSS ph7 ph3 chop_a chop_b strobe q7 tdc_comparator
 
 * edge gate and prescaler
-xgate VDDA VDDD VSS vbn vbp START STOP rst_a range_end_a done_a en en_b strobe sample0 sample1
+xgate vdda_gate vddd_gate VSS vbn vbp START STOP rst_a range_end_a done_a en en_b strobe sample0 sample1
 + sample2 tdc_edge_gate
-xpre VDDA VSS ph0 en p p_b tdc_prescaler
+xpre vdda_pre VSS ph0 en p p_b tdc_prescaler
 
 * analog to logic, kit cells on VDDD
 xbq0 qd0 q0 VDDD VSS sg13g2_buf_1

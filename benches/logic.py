@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from homingtimer import capture_tree  # noqa: E402
 from homingtimer.spice import print_cpu_seconds  # noqa: E402
 
-LOGIC = ROOT / "logic" / "homingtimer_logic.sv"
+LOGIC = [ROOT / "logic" / "homingtimer_logic.sv", ROOT / "logic" / "homingtimer_clock_gate.sv"]
 BENCHES = {
     "sweep": ROOT / "logic" / "tb" / "homingtimer_logic_tb.sv",
     "reset": ROOT / "logic" / "tb" / "homingtimer_reset_tb.sv",
@@ -66,7 +66,7 @@ def capture_arguments(path=CAPTURE_TREE):
 def simulate(bench, folder):
     image = folder / f"{bench}.vvp"
     log = folder / f"{bench}.log"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(LOGIC),
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, LOGIC),
                                str(BENCHES[bench])], capture_output=True, text=True)
     if compiled.returncode != 0:
         log.write_text(compiled.stdout + compiled.stderr)

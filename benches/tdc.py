@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from homingtimer import capture_tree, ring, spice  # noqa: E402
+from homingtimer import capture_tree, logic_power, ring, spice  # noqa: E402
 from homingtimer.tdc import (MISSING, PAIRS, PLAN, Conversion, code_error,  # noqa: E402
                              code_from_bits, fraction_in_bin, nonmonotonic, plan_intervals,
                              transition_offset, worst_code_error)
@@ -20,7 +20,6 @@ LSB = 62.5e-12
 COSIM = ROOT / "build" / "logic" / "homingtimer_cosim.so"
 TOP = ROOT / "analog" / "homingtimer.spice"
 CAPTURE_TREE = ROOT / "logic" / "flow" / "capture_tree.csv"
-LOGIC_POWER = ROOT / "logic" / "flow" / "logic_power.csv"
 WORKERS = 4
 MAX_STEP = "5p"          # trim and conversions alike, so the trim takes up the integration error
 EDGE = 62.5e-12          # 0 to 100 %, so 50 ps from 10 to 90 %
@@ -36,6 +35,13 @@ DONE_BY = 3e-9
 LOAD_EDGE = 4            # done passes three registers, the fourth RCLK rise loads CODE
 READ_AFTER = 0.5e-9      # load edge to the end of the transient
 AFTER_RANGE = 16.5e-9
+POWER_WINDOW = 16e-9
+LOGIC_RECORDING = "logic_inputs.vcd"
+# supplies and the top level's 0 V sense sources
+SUPPLIES = {"vdda": "vdda", "vddd": "vddd", "bias": "v.xdut.vsbias", "ring": "v.xdut.vsring",
+            "comp": "v.xdut.vscomp", "gate": "v.xdut.vsgate", "pre": "v.xdut.vspre",
+            "gated": "v.xdut.vsgated"}
+VDDA_BLOCKS = ("bias", "ring", "comp", "gate", "pre")
 OFFSET_LOW = 0.5 * LSB   # the bisection's first stop, clear of START's flop aperture
 OFFSET_ROUNDS = 2        # two rounds of quarters leave a sixteenth of an LSB
 OFFSET_WAYS = 4
@@ -139,7 +145,7 @@ xlo over 0 cparasitic c=5f
 * ground from every node (12 pA at 1.2 V) lets it converge.
 .option method=gear reltol=1e-4 rshunt=1e11
 .control
-save {codes} v(valid) v(over) i(vdda) i(vddd) v(xdut.p) v(xdut.done_a)
+save {codes} v(valid) v(over) v(xdut.p) v(xdut.done_a) {" ".join(f"i({source})" for source in SUPPLIES.values())}
 tran 5p {end:.6e} 0 {MAX_STEP}
 """
 
@@ -162,17 +168,17 @@ def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_st
         deck += f"meas tran td when v(xdut.done_a)={vddd / 2:.4g} rise=1\n"
         deck += 'echo "done_s = $&td"\n'
     if power:
-        window = (T_START, T_START + 16e-9)
-        deck += (f"meas tran ia avg i(vdda) from={window[0]:.6e} to={window[1]:.6e}\n"
-                 f"meas tran id avg i(vddd) from={window[0]:.6e} to={window[1]:.6e}\n"
-                 'echo "current_vdda = $&ia"\necho "current_vddd = $&id"\n')
+        deck += logic_power.record_lines(Path(folder).resolve() / LOGIC_RECORDING)
+        window = f"from={T_START:.6e} to={T_START + POWER_WINDOW:.6e}"
+        for name, source in SUPPLIES.items():
+            deck += f"meas tran {name} avg i({source}) {window}\necho \"current_{name} = $&{name}\"\n"
     deck += ".endc\n.end\n"
     figures = spice.run(deck, folder, name="conversion")
     bits = [level(figures, f"bit{k}", vddd) for k in range(8)]
     conversion = Conversion(interval, code_from_bits(bits), level(figures, "valid_v", vddd) == 1,
                             level(figures, "over_v", vddd) == 1, expect_over)
     if power:
-        conversion.power = -(figures["current_vdda"] * vdd + figures["current_vddd"] * vddd)
+        conversion.power = block_power(figures, vdd, vddd)
     conversion.done = None
     if not expect_over:
         if "done_s" not in figures:
@@ -182,6 +188,27 @@ def run_conversion(header, netlist, itrim, dclk, interval, chop, folder, hold_st
         raise spice.SimulationError(f"done {conversion.done * 1e9:.3f} ns after STOP, too close to "
                                     f"the first RCLK rise at {DONE_BY * 1e9:.1f} ns")
     return conversion
+
+
+def block_power(figures, vdd, vddd):
+    """Supply power in W by block from the sense sources' mean currents."""
+    currents = {}
+    for name in SUPPLIES:
+        key = f"current_{name}"
+        if key not in figures:
+            raise spice.SimulationError(f"{key} missing from the conversion log")
+        currents[name] = figures[key]
+    # the supplies' currents are negative; ITRIM is drawn from VDDA, so the bias carries it
+    itrim = -currents["vdda"] - sum(currents[name] for name in VDDA_BLOCKS)
+    blocks = {"bias": vdd * (currents["bias"] + itrim), "ring": vdd * currents["ring"],
+              "comparators": vdd * currents["comp"],
+              "edge_gate": vdd * currents["gate"] + vddd * currents["gated"],
+              "prescaler": vdd * currents["pre"],
+              "interface": vddd * (-currents["vddd"] - currents["gated"])}
+    for name, value in blocks.items():
+        if not -1e-6 < value < 20e-3:
+            raise spice.SimulationError(f"{name} power {value * 1e3:.4f} mW is out of range")
+    return blocks
 
 
 def level(figures, name, vddd):
@@ -224,23 +251,6 @@ echo "fall_s = $&fall"
     if any(d is None or not 0 < d < 2e-9 for d in delays):
         raise spice.SimulationError(f"flop delays {delays} out of range")
     return max(delays)
-
-
-def logic_power(path=LOGIC_POWER):
-    """The logic's power in W over a full-range conversion, as `make flow` estimates it."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"missing {path}; `make flow` writes it")
-    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if len(rows) != 2 or rows[0] != "corner,logic_power_mw" or not rows[1].startswith("typical,"):
-        raise spice.SimulationError(f"{path} is not one typical row of corner,logic_power_mw")
-    try:
-        value = float(rows[1].split(",")[1])
-    except ValueError as error:
-        raise spice.SimulationError(f"garbled logic power in {path}") from error
-    if not 0 < value < 100:
-        raise spice.SimulationError(f"logic power {value} mW in {path} is out of range")
-    return value * 1e-3
 
 
 def placement():
@@ -332,8 +342,14 @@ def main():
         straddled += ideal == [low, high]
         print(f"# pair {name}: ideal codes {ideal[0]} and {ideal[1]}, planned {low} and {high}")
 
-    analog_w = planned["after_range"].power
-    logic_w = logic_power()
+    blocks = planned["after_range"].power
+    analog_w = sum(blocks.values())
+    try:
+        logic = logic_power.measure(work / "after_range" / LOGIC_RECORDING, T_START,
+                                    T_START + POWER_WINDOW, work / "logic_power")
+    except logic_power.LogicPowerError as error:
+        raise spice.SimulationError(f"logic power: {error}") from error
+    logic_w = logic["total_mw"] * 1e-3
     first = offset_runs[0].code if offset_runs else -1
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"placement_error_lsb = {(placement() - offset) / LSB:.3f}")
@@ -348,9 +364,17 @@ def main():
     error = MISSING if offset_error else worst_code_error(conversions, offset, LSB)
     print(f"code_error_lsb = {error:.3f}")
     print(f"nonmonotonic = {nonmonotonic(conversions, LSB)}")
+    print(f"# analog power by block over START to {POWER_WINDOW * 1e9:.0f} ns of the after-range "
+          "conversion; the bias carries the ITRIM current, interface is the VDDD kit cells")
+    for name, value in blocks.items():
+        print(f"power_{name}_mw = {value * 1e3:.4f}")
     print(f"power_analog_mw = {analog_w * 1e3:.4f}")
-    print("# power_logic_estimate_mw: estimate from the flow's power report at typical (make flow)")
-    print(f"power_logic_estimate_mw = {logic_w * 1e3:.4f}")
+    for line in logic_power.note(logic):
+        print(line)
+    for name in ("clock", "register", "combinational", "counter", "capture", "readout", "chop",
+                 "shared", "unconditional"):
+        print(f"power_logic_{name}_mw = {logic[f'{name}_mw']:.4f}")
+    print(f"power_logic_mw = {logic_w * 1e3:.4f}")
     print(f"power_mw = {(analog_w + logic_w) * 1e3:.4f}")
     spice.print_cpu_seconds()
     return 0

@@ -46,7 +46,7 @@ FIGURES = {
                   "strobe_held"],
     "tdc": ["code_error_lsb", "nonmonotonic", "first_code", "offset_ps", "range_from_start_ns",
             "itrim_ua", "lsb_trimmed_ps", "counter_flop_ps", "power_mw", "power_analog_mw",
-            "power_logic_estimate_mw"],
+            "power_logic_mw"],
 }
 
 # figures shown in the note's table

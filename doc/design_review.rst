@@ -81,8 +81,9 @@ Findings on the plan
      - The power row could not see the logic, which draws no current in d_cosim.
      - minor
      - The tdc bench adds an estimate from the typical Liberty and the clock and toggle counts
-       of a full-range conversion, printed on its own line.
-     - ``power`` (``power_logic_estimate_mw``).
+       of a full-range conversion, printed on its own line. Since R24 it simulates the logic's
+       own switching in that conversion instead.
+     - ``power`` (``power_logic_mw``).
    * - R10
      - A STOP held high across START fired the stop latch at once.
      - minor
@@ -432,7 +433,7 @@ Double-sampling margins
 
 The margins below are read at the logic's inputs in one whole-TDC conversion a corner
 (``make zones``, design/zones.py, stop late in N's position 11), run on the circuits of commit
-1911388 with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
+ZONESRUN with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
 change of p and N as the logic sees them, and T1, T2 and the first sample's lag from the
 comparators' strobe, so the sample buffers and bridges are included. Each margin is the zone
 equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and N's zone
@@ -452,52 +453,54 @@ x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a 
      - p, first sample (ps)
      - N, first sample (ps)
    * - tt
-     - 148.7
+     - 148.6
      - 341.8
-     - 58.8
-     - 243.7
-     - 432.5
-     - +30.1 / +27.4
-     - +25.7 / +94.3
-     - +157.7 / +24.8
-     - +402.0 / +218.0
+     - 57.8
+     - 248.9
+     - 428.1
+     - +35.2 / +22.3
+     - +21.3 / +98.7
+     - +156.7 / +25.8
+     - +401.0 / +219.0
    * - ss_cold
      - 234.6
      - 560.0
-     - 92.1
-     - 355.6
-     - 703.9
-     - +56.0 / +1.5
-     - +78.8 / +41.1
-     - +105.0 / +77.5
-     - +217.1 / +402.9
+     - 90.8
+     - 363.0
+     - 697.8
+     - +63.4 / -5.9
+     - +72.7 / +47.3
+     - +103.7 / +78.8
+     - +215.8 / +404.2
    * - ff_hot
-     - 129.3
+     - 129.4
      - 237.5
-     - 40.8
-     - 188.0
-     - 297.9
-     - -6.3 / +63.8
-     - -4.5 / +124.5
-     - +159.0 / +23.5
-     - +488.4 / +131.6
+     - 40.0
+     - 190.8
+     - 295.4
+     - -3.5 / +61.0
+     - -7.1 / +127.1
+     - +158.1 / +24.4
+     - +487.5 / +132.5
 
 Each pair is the slack after the change and before the next one. Three figures miss the full
-aperture: at ff_hot p's and N's second samples come 6.3 and 4.6 ps too close after their changes,
-and at ss_cold p's second sample keeps only 1.5 ps before p's next change. Each side of a sample
-needs only its own part of the 65 ps aperture (the slow Liberty setup plus hold), so every case
-keeps some slack. The RTL sweep, which models 32.5 ps either side of each change, and the tdc
+aperture: at ff_hot p's and N's second samples come 3.5 and 7.1 ps too close after their changes,
+and at ss_cold p's second sample comes 5.9 ps too close before p's next change. Against the run
+on 1911388 the ss_cold figure moved from +1.5 ps, mostly because the readout clock gate moved the
+routed capture skews (sample1's middle at the slow corner from -0.4 to +7.4 ps). Each side of a
+sample needs only its own part of the 65 ps aperture (the slow Liberty setup plus hold), so every
+case keeps some slack. The RTL sweep, which models 32.5 ps either side of each change, and the tdc
 bench's pairs across p's and N's zone edges at every corner pass. The first sample lags the
-comparators by the sample buffer and its bridge (41 to 92 ps), which is what leaves these
+comparators by the sample buffer and its bridge (40 to 91 ps), which is what leaves these
 margins thin.
 
 Findings of the third review
 ----------------------------
 
 A third review read the drawn ring, the model and the flow, and bisected code transitions of the
-whole TDC on the extracted ring. Its findings are R19 to R27. R24 (the logic's power from its own
-switching), R25 (equal stage links) and R26 (the bias lines' noise) are not closed by this cut and
-stay open under the power row and the two stretch rows.
+whole TDC on the extracted ring. Its findings are R19 to R27. R25 (equal stage links) and R26
+(the bias lines' noise) are not closed yet and stay open under the two stretch rows. R24 is fixed
+in its measurement, but the power row it bears on still misses.
 
 .. list-table::
    :header-rows: 1
@@ -565,6 +568,19 @@ stay open under the power row and the two stretch rows.
        is measured after it.
      - ``ring_start`` (``lag_2ns_lsb``, ``lag_16ns_lsb``, ``bin_hold_pct``); ``lsb_trim``;
        ``tdc``.
+   * - R24
+     - The power row's logic figure was the flow's vectorless estimate (2.54 mW), read from a
+       file that another run wrote.
+     - serious
+     - The tdc bench records the logic's inputs in its after-range conversion, plays them on a
+       Yosys netlist in Icarus and reads the activity into OpenSTA's report_power with the
+       typical Liberty, all in its own run, and prints the power of each analog block through
+       its own 0 V source. The readout registers now take RCLK through a kit clock gate that
+       opens only for the load: the logic fell from 0.735 to 0.597 mW on the same recording.
+       The row reads 3.007 mW at tt (2.410 analog, 0.597 logic), still over 3 mW, with the
+       ring at 1.99 mW and the counter at 0.48 mW (doc/notes/power.md).
+     - ``tdc`` at tt (``power_*``); ``tests/test_logic_power.py``,
+       ``tests/test_tdc_power.py``.
    * - R27
      - The datasheet's STOP row was false, the ranging error was one worst figure taken at the
        range end, the committed capture skews can go stale unseen, and the unmet stretch rows
@@ -572,6 +588,7 @@ stay open under the power row and the two stretch rows.
      - minor
      - The STOP row now states the measured boundary. The model prints the peak error of every
        target inside the range and the range-end target apart. signoff/pending names both
-       stretch rows with their figures. The flow bench does not yet compare its routed skews
-       with logic/flow/capture_tree.csv; that check stays open with the power work (R24).
-     - datasheet; ``model`` (``peak_error_*``); signoff/pending.
+       stretch rows with their figures. The flow bench fails when its routed capture skews
+       differ from logic/flow/capture_tree.csv by more than 1 ps in any row.
+     - datasheet; ``model`` (``peak_error_*``); signoff/pending; ``flow``;
+       ``tests/test_capture_tree.py``.

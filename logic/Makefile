@@ -2,7 +2,8 @@
 
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD   := $(ROOT)/build/logic
-SOURCES := $(ROOT)/logic/homingtimer_cosim.sv $(ROOT)/logic/homingtimer_logic.sv
+SOURCES := $(ROOT)/logic/homingtimer_cosim.sv $(ROOT)/logic/homingtimer_logic.sv \
+           $(ROOT)/logic/homingtimer_clock_gate.sv
 MODEL   := $(BUILD)/homingtimer_cosim.so
 
 .PHONY: all clean
@@ -17,7 +18,8 @@ $(MODEL): $(SOURCES)
 	mkdir -p $(BUILD)
 	ln -s $(ROOT)/logic/homingtimer_cosim.sv $(BUILD)/homingtimer_cosim.v
 	cd $(BUILD) && ngspice vlnggen -- -sv --top-module homingtimer_cosim homingtimer_cosim.v \
-		$(ROOT)/logic/homingtimer_logic.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+		$(ROOT)/logic/homingtimer_logic.sv $(ROOT)/logic/homingtimer_clock_gate.sv \
+		> vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/vlnggen.log; exit 1; }
 
 clean:

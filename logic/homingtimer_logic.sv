@@ -183,14 +183,26 @@ module homingtimer_logic #(
   // that raced range_end has then long finished its samples, and the capture registers it reads
   // are static.
   logic [2:0] finish;
-  logic       loaded;
+  logic       loaded, readout_enable, readout_clock;
 
   always_ff @(posedge rclk or negedge clear_n) begin
     if (!clear_n) finish <= 3'b000;
     else          finish <= {finish[1:0], done | range_end};
   end
 
-  always_ff @(posedge rclk or negedge clear_n) begin
+  // The output registers get rclk only from finish[2] until they have loaded, so they see no
+  // edge during the conversion. The gate's enable must come from rclk registers alone, because
+  // done is asynchronous and could cut a runt pulse out of the gated clock. The load condition
+  // still tests finish[2] and loaded, so the registers never rely on the gate to hold.
+  assign readout_enable = finish[2] & ~loaded;
+
+  homingtimer_clock_gate readout_gate (
+    .clock      (rclk),
+    .enable     (readout_enable),
+    .gated_clock(readout_clock)
+  );
+
+  always_ff @(posedge readout_clock or negedge clear_n) begin
     if (!clear_n) begin
       code   <= 8'd0;
       valid  <= 1'b0;

@@ -59,24 +59,3 @@ def test_clock_rise_near_zero_moves_a_period():
     assert rises[0] == pytest.approx(period + 0.05e-9, abs=1e-15)
     _, rises, _ = edges(tdc_bench.clock_pwl(period, 2 * period + 0.3e-9, 3 * period, 1.2))
     assert rises[0] == pytest.approx(0.3e-9, abs=1e-15)
-
-
-def test_logic_power_read(tmp_path):
-    path = tmp_path / "logic_power.csv"
-    path.write_text("# generated\ncorner,logic_power_mw\ntypical,2.370\n")
-    assert tdc_bench.logic_power(path) == pytest.approx(2.370e-3)
-
-
-@pytest.mark.parametrize("text", ["corner,logic_power_mw\n", "corner,logic_power_mw\ntypical,lots\n",
-                                  "corner,logic_power_mw\nslow,1.0\n", "corner,power\ntypical,1.0\n",
-                                  "corner,logic_power_mw\ntypical,-1.0\n"])
-def test_logic_power_garbled(tmp_path, text):
-    path = tmp_path / "logic_power.csv"
-    path.write_text(text)
-    with pytest.raises(tdc_bench.spice.SimulationError):
-        tdc_bench.logic_power(path)
-
-
-def test_logic_power_missing(tmp_path):
-    with pytest.raises(tdc_bench.spice.SimulationError):
-        tdc_bench.logic_power(tmp_path / "none.csv")

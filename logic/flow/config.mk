@@ -7,7 +7,8 @@ export DESIGN_NICKNAME = homingtimer_logic
 export PLATFORM        = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(LOGIC_FLOW_DIR)/../homingtimer_logic.sv
+export VERILOG_FILES      = $(LOGIC_FLOW_DIR)/../homingtimer_logic.sv \
+                            $(LOGIC_FLOW_DIR)/../homingtimer_clock_gate.sv
 export SDC_FILE           = $(LOGIC_FLOW_DIR)/constraint.sdc
 
 # Corners
@@ -35,14 +36,15 @@ export SKIP_PIN_SWAP      = 1
 export SKIP_GATE_CLONING  = 1
 
 # Clock tree
-# Only rclk and the reset net clear_n (38 loads) get a tree, of sg13g2_buf_2 and with at most 8
-# loads on each buffer for Liberty's fanout limit. Each strobe reaches its capture registers
-# through one sg13g2_buf_4 beside its port and p through one sg13g2_buf_2, with dummy loads that
-# match all four nets, and the counter takes pclk through one sg13g2_buf_4 and one inverter.
-# The strobes' insertion then matches p's delay and the counter's clock insertion at both
-# corners.
+# Only rclk, the readout registers' gated clock behind sg13g2_lgcp_1 (11 loads) and the reset net
+# clear_n (38 loads) get a tree, of sg13g2_buf_2 and with at most 8 loads on each buffer for
+# Liberty's fanout limit. TritonCTS takes the clock gate for a macro and stops at it, so the gated
+# net is named as a root of its own. Each strobe reaches its capture registers through one
+# sg13g2_buf_4 beside its port and p through one sg13g2_buf_2, with dummy loads that match all
+# four nets, and the counter takes pclk through one sg13g2_buf_4 and one inverter. The strobes'
+# insertion then matches p's delay and the counter's clock insertion at both corners.
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 8 -distance_between_buffers 100 \
-  -buf_list sg13g2_buf_2 -clk_nets {rclk clear_n}
+  -buf_list sg13g2_buf_2 -clk_nets {rclk readout_clock clear_n}
 export PRE_CTS_TCL  = $(LOGIC_FLOW_DIR)/strobe_loads.tcl
 export POST_CTS_TCL = $(LOGIC_FLOW_DIR)/counter_clock.tcl
 

@@ -93,6 +93,16 @@ module homingtimer_logic_tb;
     join
   endtask
 
+  // Readout clock
+  // The output registers must see one edge of their gated clock in a conversion, on the fourth
+  // rclk rise after done or range_end. At that rise valid and over still hold their old values.
+  int readout_edges, rises_to_load;
+
+  always @(posedge dut.readout_clock) readout_edges++;
+
+  always @(posedge rclk)
+    if ((done === 1'b1 || range_end === 1'b1) && valid !== 1'b1 && over !== 1'b1) rises_to_load++;
+
   // One conversion and its check
   int failures, conversions;
 
@@ -115,6 +125,8 @@ module homingtimer_logic_tb;
     stop_accepted = 1'b0;
     expected_steps = -1;
     #1000;
+    readout_edges = 0;
+    rises_to_load = 0;
 
     rst_n = 1'b1;
     chop_expected = ~chop_expected;
@@ -133,7 +145,7 @@ module homingtimer_logic_tb;
     #8000;
 
     wrong = (code !== held_code) || (valid !== held_valid) || (over !== held_over) ||
-            (chop !== chop_expected);
+            (chop !== chop_expected) || (readout_edges != 1) || (rises_to_load != 4);
     if (!stop_accepted || expected_steps >= 256)
       wrong |= (valid !== 1'b0) || (over !== 1'b1) || (!stop_accepted && code !== 8'd255);
     else if (bubble >= 0)
@@ -152,9 +164,9 @@ module homingtimer_logic_tb;
     if (wrong) begin
       failures++;
       if (failures <= SHOWN)
-        $display("mismatch: stop %0.1f ps (%0d steps, bubble %0d) d_p %0.0f d_c %0.0f T1 %0.0f T2 %0.1f chop %0d: code %0d valid %b over %b",
+        $display("mismatch: stop %0.1f ps (%0d steps, bubble %0d) d_p %0.0f d_c %0.0f T1 %0.0f T2 %0.1f chop %0d: code %0d valid %b over %b, %0d readout edges, load on rise %0d",
                  has_stop ? stop_time : -1.0, expected_steps, bubble, d_p, d_c, t1, t2,
-                 chop_expected, code, valid, over);
+                 chop_expected, code, valid, over, readout_edges, rises_to_load);
     end
 
     ring_on = 1'b0;

@@ -38,7 +38,7 @@ signoff/homingtimer.toml is SIGNOFF OPEN.
 | tdc_codes_typ | at most 1 LSB | 0.40 LSB | tt | extracted ring | met |
 | tdc_codes | at most 1 LSB | 0.40 LSB, every code the ideal one | every corner (ff_hot 0.401) | extracted ring | met |
 | tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
-| power | at most 3 mW | 4.95 mW: 2.41 mW analog, 2.54 mW logic estimate from the flow | tt | extracted ring, flow estimate | missed, pending |
+| power | at most 3 mW | 3.007 mW: 2.410 mW analog, 0.597 mW logic from the conversion's own switching | tt | extracted ring, synthesised logic | missed by 0.007 mW, pending |
 | lsb_trim | 61.25 to 63.75 ps | 62.50 to 62.52 ps, mean code width over codes 4 to 250 | ss_cold 62.52 | extracted ring | met |
 | ring_first_edge | at most 200 ps | 171.4 ps | ss_cold (tt 150.3, ff_hot 146.2) | extracted ring | met |
 | ring_settling | at most 2 % | 0.54 % | tt (ss_cold 0.17, ff_hot 0.20) | extracted ring | met |
@@ -52,8 +52,8 @@ signoff/homingtimer.toml is SIGNOFF OPEN.
 | logic_bench | 0 failures | 0 | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route | 0 | 0 | | routed logic | met |
-| flow_setup | at least 0 ns | +0.0185 ns | slow, 5 % derate | routed logic | met |
-| flow_hold | at least 0 ns | +0.1278 ns | slow and fast, 5 % derate | routed logic | met |
+| flow_setup | at least 0 ns | +0.0103 ns | slow, 5 % derate | routed logic | met |
+| flow_hold | at least 0 ns | +0.1198 ns | slow and fast, 5 % derate | routed logic | met |
 | tdc_ring drc, lvs, ring_lsb | zero errors, match, 61.25 to 63.75 ps | clean, match; signoff/tdc_ring.toml ended SIGNOFF PASS | | drawn layout | met |
 
 The tdc bench finds the start offset by bisecting the code transition just after START to 1/16
@@ -74,7 +74,8 @@ period is within 0.2 % of it, but the first two run long (1.70 % at tt, 0.28 % a
 3.59 % at ff_hot in ring_start), so the lag against the trimmed bin is 0.16, 0.00 and 0.34 LSB at
 2 ns and 0.16, 0.05 and 0.34 LSB at 16 ns, against a 0.1 LSB budget. Most of that is the ring's
 own start rather than the bias, and the start offset takes it up (doc/notes/bin_hold.md). The
-power row misses because the flow's estimate of the logic is 2.54 mW (doc/notes/logic_power.md).
+power row misses by 0.007 mW (doc/notes/power.md). The logic's share now comes from the
+conversion's own switching, and the readout registers are clocked only after done.
 The jitter estimate is set by the bias lines' noise, which every stage shares
 (doc/notes/jitter_bias_noise.md).
 
@@ -108,12 +109,32 @@ has the full table and the curves.
 | First ring edge after en (ring_start) | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps |
 | Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
 | Analog power, full-range conversion (tdc) | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW |
-| Logic power, full-range conversion (flow estimate, typical) | | 2.54 | | mW |
+| Logic power, full-range conversion (tdc, own switching, typical Liberty) | | 0.60 | | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1516.7 | | um2 |
 
 CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
 periods after the stop plus about 2 ns.
+
+### Power at tt
+
+The tdc bench's after-range conversion at tt in the CI run of CIRUN, averaged from START to
+16 ns after it: the analog blocks on transistors (ring extracted), the logic from its own
+switching in that conversion on a synthesised netlist (zero delay, no wire or clock-tree
+capacitance; doc/notes/power.md).
+
+| Block | mW | Logic by clock | mW |
+|---|---|---|---|
+| Ring with phase buffers | 1.991 | Counter (pclk, 1 GHz) | 0.478 |
+| Bias with ITRIM | 0.277 | Capture (sample0 to sample2) | 0.075 |
+| Prescaler | 0.059 | Readout (RCLK, gated) | 0.043 |
+| Interface cells (VDDD) | 0.067 | Chop and shared | 0.000 |
+| Edge gate | 0.017 | | |
+| Comparators | 0.000 | | |
+| Analog | 2.410 | Logic | 0.597 |
+
+The total is 3.007 mW against 3 mW. OpenSTA adds 0.240 mW of the logic figure from the flops'
+unconditional internal_power groups on top of their conditional ones.
 
 ## Signal interface
 
@@ -145,7 +166,7 @@ flop's clock-to-output delay at the corner) and the model `homingtimer_cosim_mod
 | tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
 | tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |
 | tdc_prescaler | analog/tdc_prescaler.spice | not drawn | none | none | none |
-| homingtimer_logic | logic/homingtimer_logic.sv | stock OpenROAD flow (`make flow`, the `flow` bench), routed with 0 violations | the flow's own parasitics, read by OpenSTA | the flow's detailed-route check | not run (the flow's `make lvs` fails as installed) |
+| homingtimer_logic | logic/homingtimer_logic.sv, logic/homingtimer_clock_gate.sv | stock OpenROAD flow (`make flow`, the `flow` bench), routed with 0 violations | the flow's own parasitics, read by OpenSTA | the flow's detailed-route check | not run (the flow's `make lvs` fails as installed) |
 
 ![tdc_ring layout](doc/ring_layout.png)
 
@@ -195,18 +216,17 @@ double-sampling margins in one whole-TDC conversion a corner, `make bias-op` the
 points, `make crossings` the crossing corners (doc/crossings.md), `make residue-sweep` the
 residue against the comparator's latch ratio (doc/residue_sweep.md), `make lsb-sweep` the LSB
 against ITRIM (design/lsb_itrim.csv, doc/lsb_itrim.png) and `make flow` the logic's flow, which
-writes the capture skews and the logic power that the RTL and tdc benches read
-(logic/README.md).
+writes the capture skews that the RTL and tdc benches read (logic/README.md).
 
 | Bench | What it does | Rows |
 |---|---|---|
-| tdc | trims ITRIM to 0.1 % on the mean code width over the range (bin edges 4 to 250) with the ring among every load of the TDC, measures the counter flop's clock-to-output delay, finds the start offset from the code transition just after START by bisection to 1/16 LSB (two rounds of quarters, eight short conversions, one chop state), and converts nine intervals at fixed times, at 0.1 to 0.9 of their bins: every fine code, the last in the top eight codes, and two pairs half an LSB apart across p's zone edge and across N's zone edge just after the half-gray junction. Each is its own transient in alternating chop states, with a STOP before START and a second STOP; one holds STOP across START, one has its early STOP 100 ps before START, and one stop comes after the range. RCLK's first rise comes 3 ns after each STOP, and a conversion whose done comes later fails. Four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
+| tdc | trims ITRIM to 0.1 % on the mean code width over the range (bin edges 4 to 250) with the ring among every load of the TDC, measures the counter flop's clock-to-output delay, finds the start offset from the code transition just after START by bisection to 1/16 LSB (two rounds of quarters, eight short conversions, one chop state), and converts nine intervals at fixed times, at 0.1 to 0.9 of their bins: every fine code, the last in the top eight codes, and two pairs half an LSB apart across p's zone edge and across N's zone edge just after the half-gray junction. Each is its own transient in alternating chop states, with a STOP before START and a second STOP; one holds STOP across START, one has its early STOP 100 ps before START, and one stop comes after the range. RCLK's first rise comes 3 ns after each STOP, and a conversion whose done comes later fails. The after-range conversion gives the power: each analog block's supply current through its own 0 V source, and the logic's inputs recorded by ngspice and played on a Yosys netlist in Icarus, read by OpenSTA with the typical Liberty (homingtimer/logic_power.py). Four workers | tdc_codes_typ, tdc_codes, tdc_monotonic, power |
 | lsb_trim | searches ITRIM within its range for a 62.5 ps mean code width over the range (bin edges 4 to 250, to 0.1 %) on the ring with its comparators, prescaler, edge gate and phase routes, at 2 ps steps | lsb_trim, ring_lsb |
 | ring_start | trims as lsb_trim does but at 5 ps steps, starts the ring through the edge gate at its trimmed current and measures the first edge by parts, the third-cycle period error, the stage swing, the lag at 2 and 16 ns against the trimmed bin, the worst period's bin against it and, with en held low, the rest current | ring_first_edge, ring_settling |
 | comp_residue | one comparator behind two phase buffers; a bracketed secant on the StrongARM's differential output finds the decision skew in both chop states | comp_residue |
 | model | trims the extracted ring to within 2 % at 5 ps steps and takes its eight bins from 2 to 4.2 ns, finds the eight comparators' time offsets in both chop states by the comp_residue method, estimates the stage and bias noise from `.noise` of stage 1 in mid-transition, then builds the code density of 1 million hits with alternating chop; the nominal run carries the ring on over 16.8 ns for the transistor LSB | dnl, inl, model_lsb, dnl_nominal, jitter and dnl_stretch (stretch) |
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
-| flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and the logic power at typical | flow_route, flow_setup, flow_hold |
+| flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and a vectorless logic power at typical for comparison; fails when the routed capture skews differ from logic/flow/capture_tree.csv by more than 1 ps | flow_route, flow_setup, flow_hold |
 
 The whole sign-off is meant to take 30 minutes on 8 cores, and it does not yet (signoff/pending,
 doc/notes/signoff_time.md). The CI run of commit 34bf722 took 2,617 s for both

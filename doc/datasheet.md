@@ -83,13 +83,27 @@ schematic (schematic), the model on those netlists (model) or the routed logic (
 | First ring edge after en | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps | ring_start, extracted |
 | Third-cycle period error | 0.17 (ss_cold) | 0.54 | 0.20 (ff_hot) | % | ring_start, extracted |
 | Analog power, full-range conversion | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW | tdc, extracted |
-| Logic power, full-range conversion | | 2.54 | | mW | flow estimate, typical Liberty |
+| Logic power, full-range conversion | | 0.60 | | mW | tdc, own switching on a synthesised netlist, typical Liberty |
 | Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA | ring_start, extracted |
 | Conversion latency, STOP to CODE | | | 4 RCLK periods + 2 ns | | tdc, extracted |
 | Ring and buffers area | | 1516.7 | | um2 | drawn layout |
 
-One row of the specification is missed. The power at tt is 4.95 mW against 3 mW, most of the
-excess being the logic as the flow estimates it (doc/notes/logic_power.md). The jitter estimate
+One row of the specification is missed. The power at tt is 3.007 mW against 3 mW: 2.410 mW
+analog and 0.597 mW logic (doc/notes/power.md).
+
+| Block at tt | mW | Logic at tt | mW |
+|---|---|---|---|
+| Ring with phase buffers | 1.991 | Counter (pclk, 1 GHz) | 0.478 |
+| Bias with ITRIM | 0.277 | Capture (sample0 to sample2) | 0.075 |
+| Prescaler | 0.059 | Readout (RCLK, gated) | 0.043 |
+| Interface cells (VDDD) | 0.067 | Chop and shared | 0.000 |
+| Edge gate | 0.017 | | |
+| Comparators | 0.000 | | |
+
+The breakdown is the tdc bench's after-range conversion at tt in the CI run of CIRUN, averaged
+from START to 16 ns after it. The logic's figure comes from that conversion's own switching on a
+synthesised netlist at zero delay, so glitches and the routed wire and clock tree are not in it.
+The jitter estimate
 misses its 0.15 LSB stretch goal at tt and ff_hot; it is set by the bias lines' noise, which all
 stages share (doc/notes/jitter_bias_noise.md). The first two ring periods after the start run
 long (up to 3.6 % at ff_hot), which the start offset takes up; from the third period on the bin

@@ -1,12 +1,12 @@
 # homingtimer logic
 
-`homingtimer_logic.sv` holds the coarse counter, the stop capture and the readout of the TDC. `homingtimer_cosim.sv` wraps it for ngspice's d_cosim, and `make -C logic` builds that model with Verilator into `build/logic/homingtimer_cosim.so`.
+`homingtimer_logic.sv` holds the coarse counter, the stop capture and the readout of the TDC, and `homingtimer_clock_gate.sv` the readout's clock gate. `homingtimer_cosim.sv` wraps it for ngspice's d_cosim, and `make -C logic` builds that model with Verilator into `build/logic/homingtimer_cosim.so`.
 
 ## Operation
 
 The prescaler bit p toggles on each ph0 rise, and the counter N advances on each falling edge of pclk (p delayed by the counter flop's clock-to-output time), so 2N + p counts the ph0 rises since the ring was enabled. N is a half-gray counter with a 2-bit Gray low part and a 2-bit Gray high part that the low part advances when it wraps (Xu, TDC for low-power dToF, section 4.4.1). A sticky overflow bit is set by the carry out of N = 15, and range_end follows one count later. Every count is cleared while RST_N or POR_N is low.
 
-A stop captures p, N with its flag and the overflow bit on sample0, p again on sample1 and N with the overflow bit again on sample2. done rises once both later samples are in. done or range_end then passes a two-register synchroniser into RCLK, and one RCLK cycle later the correction loads CODE, VALID and OVER, which hold until RST_N falls.
+A stop captures p, N with its flag and the overflow bit on sample0, p again on sample1 and N with the overflow bit again on sample2. done rises once both later samples are in. done or range_end then passes a two-register synchroniser into RCLK, and one RCLK cycle later the correction loads CODE, VALID and OVER, which hold until RST_N falls. These output registers take RCLK through the kit's clock gate (sg13g2_lgcp_1). The synchroniser opens it and the load closes it again, so they are not clocked during the conversion and normally see a single RCLK rise.
 
 The correction works as follows:
 
@@ -84,15 +84,17 @@ The bench makes p unknown for 65 ps around each change (the sampling aperture), 
 with the constraints and scripts in `flow/`, at the slow and fast Liberty corners with a 5% derate,
 in build/flow on two threads (about four minutes). It prints the routing violations, the worst
 setup and hold slack, each capture register's clock insertion less its data's arrival, the
-counter's clock-to-output delay and the logic power at typical, and writes the capture skews to
-`flow/capture_tree.csv` and the power to `flow/logic_power.csv`, which the RTL sweep and the tdc
-bench read. In the sign-off the same script runs as the `flow` bench and writes neither file.
+counter's clock-to-output delay and a vectorless logic power at typical, and writes the capture
+skews to `flow/capture_tree.csv`, which the RTL sweep and the tdc bench read. In the sign-off the
+same script runs as the `flow` bench, writes nothing and fails when the routed skews differ from
+the committed file by more than 1 ps. The tdc bench takes the logic's power from its own
+conversion (homingtimer/logic_power.py), not from the flow.
 
 | Clock | Port | Period | Tree |
 |---|---|---|---|
 | pclk (falling edge) | pclk | 1 ns | one sg13g2_buf_4 beside the port and one inverter |
 | sample0, sample1, sample2 | sample0..2 | 1 ns for the capture paths | one sg13g2_buf_4 each, dummy loads to eight clock pins |
-| rclk | rclk | 4 ns | built by the flow (sg13g2_buf_2) |
+| rclk | rclk | 4 ns | built by the flow (sg13g2_buf_2); the output registers behind sg13g2_lgcp_1 with two leaf buffers |
 | rst_n (chop register) | rst_n | 40 ns | stopped at the clear gate |
 
 The capture paths from the counter and from p into the sample registers are bounded by

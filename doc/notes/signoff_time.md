@@ -94,6 +94,30 @@ about 80 CPU-minutes less in all, most of it from the tdc bench.
 - comp_residue's secant stopping at a 0.2 ps bracket instead of 0.05 ps saved one transient of 18
   at tt seed 1 and moved the residue 0.02 ps; not taken.
 
+## Attempt 3: reltol in the whole-TDC conversions
+
+A conversion is held to about 4 ps by the error control while the ring runs, where the trim's
+ring deck runs at its 5 ps largest step throughout. With reltol 1e-3 instead of 1e-4 in the
+conversion deck alone, every step sits at 5 ps. At tt (extracted ring, ITRIM 14.05 uA, one
+conversion each, run alone):
+
+| Interval | reltol | Time points (rejected) | Iterations | Analysis time |
+|---|---|---|---|---|
+| code 101 at 0.55 | 1e-4 | 6,062 (705) | 17,325 | 86.9 s |
+| code 101 at 0.55 | 1e-3 | 4,890 (4) | 12,843 | 66.9 s |
+| code 174 at 0.3 | 1e-4 | 7,369 (958) | 22,061 | 101.8 s |
+| code 174 at 0.3 | 1e-3 | 5,784 (2) | 15,751 | 75.4 s |
+
+Both gave the same codes, and ph0's period over its 6th to 18th rise moved from 499.98 to
+500.13 ps. The whole tdc bench at ss_cold with reltol 1e-3 (`signoff sim ... tdc --corner
+ss_cold`) then stopped on "timestep too small" in two of its 18 conversions, the after-range one
+at 23.5 ns and interval 8 at 32.6 ns, both on the VDDD source's branch during the readout.
+With reltol 5e-4 the same two conversions stopped again, at 33.5 and 32.6 ns, and the after-range
+conversion at tt stopped at 33.5 ns with 1e-3 in two more runs. At 1e-4 both ss_cold conversions
+ran through (115 and 113 s). The tool notes give reltol 1e-4 as the cure for these stops, so the
+decks stay at 1e-4. Not taken, and with it three attempts are recorded: the sign-off stays at
+the 43.0 minutes of the CI run of b4d174f, short of 30.
+
 ## Measured and not taken
 
 - A ring netlist with each device's fingers merged into one device of m fingers (318 devices into

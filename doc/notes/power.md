@@ -1,0 +1,78 @@
+# Power
+
+The power row asks for at most 3 mW at tt, averaged over a full-range conversion. The tdc bench
+takes it from its after-range conversion (START at 2 ns, no STOP until 16.5 ns after START),
+averaged from START to 16 ns after it. Both halves come from that one transient.
+
+- Analog: each block's VDDA, and the edge gate's VDDD, pass through a 0 V sense source in
+  analog/homingtimer.spice. The bias is charged with the ITRIM current as well, since a trim DAC
+  draws it from VDDA. The interface is the rest of VDDD, the kit cells between the analog blocks
+  and the logic.
+- Logic: ngspice writes the logic's input events of the same conversion with `eprvcd`. The bench
+  synthesises homingtimer_logic with Yosys onto the typical Liberty, plays the recording on that
+  netlist in Icarus with the kit's cell models at zero delay, and reads the netlist's activity
+  over the same window into OpenSTA's report_power (homingtimer/logic_power.py). Glitches, wire
+  and clock-tree capacitance of a routed design are not in this figure.
+
+## Breakdown at tt
+
+`signoff sim signoff/homingtimer.toml tdc --corner tt`, extracted ring, other blocks schematic,
+ITRIM 14.05 uA, on the circuits and logic of the commit that added this note:
+
+| Part | mW |
+|---|---|
+| Ring with phase buffers | 1.9905 |
+| Bias with ITRIM | 0.2766 |
+| Prescaler | 0.0594 |
+| Interface cells (VDDD) | 0.0669 |
+| Edge gate | 0.0168 |
+| Comparators | -0.0002 (none) |
+| Analog | 2.4101 |
+| Logic, counter (pclk) | 0.4781 |
+| Logic, capture (sample0 to sample2) | 0.0754 |
+| Logic, readout (rclk) | 0.0433 |
+| Logic, chop and shared | 0.0000 |
+| Logic | 0.5968 |
+| Total | 3.0069 |
+
+The logic splits into registers 0.5388, clock cells 0.0375 (the pclk inverter and the readout's
+clock gate) and combinational 0.0204 mW. A combinational cell counts towards the clock of the
+registers that it feeds. The capture registers take 0.075 mW with no strobe in the window,
+because their D pins follow p and the counter. The seven counter flops take 49 to 74 uW each.
+
+OpenSTA adds each input pin's internal_power group without a `when` condition to the pin's
+conditional groups, so a sg13g2_dfrbpq_1 clock pin is charged 53.2 fJ a cycle where its
+conditional groups alone give 21.5 fJ. That adds 0.240 mW to the logic figure above, mostly on
+the counter. The Liberty reads as if the unconditional group were a fallback, but the row takes
+report_power's total as it stands, and the bench prints the added part as
+`power_logic_unconditional_mw`.
+
+## Readout clock gate
+
+Until this change the code, valid, over and loaded registers took the free 250 MHz RCLK through
+the whole conversion. They now take it through the kit's clock gate (sg13g2_lgcp_1), opened by
+the synchroniser's last register and closed by the load, so during a conversion they see no edge.
+On the same recording (after-range conversion at tt) the readout's share fell from 0.1817 to
+0.0433 mW and the logic from 0.7354 to 0.5970 mW. The stock flow on the gated logic
+(`signoff sim signoff/homingtimer.toml flow`) gives setup slack +0.0103 ns against +0.0185 ns
+before, hold slack +0.1198 ns against +0.1278 ns, and no route violations. The worst setup path is
+still the counter's. The routed capture skews moved by up to 8.9 ps, so
+logic/flow/capture_tree.csv was rewritten with `make flow`, and the flow bench now fails when the
+committed file and the routed design differ by more than 1 ps.
+
+## The flow's vectorless figure
+
+The flow bench still prints OpenSTA's vectorless estimate as `logic_power_vectorless_mw` (2.58 mW
+on the gated logic, 2.54 mW before). It sets toggle counts on the ports and registers, and OpenSTA
+spreads them through the combinational cells as if each toggled on its own, while the fine word,
+the captures and chop change once a conversion. The tdc bench no longer uses it.
+
+## Not met yet
+
+The row misses by 0.007 mW, and the budget of 2.2 mW analog and 0.5 mW logic with 0.3 mW spare is
+missed on both sides. The ring with its phase buffers is 83 % of the analog power, and the counter
+80 % of the logic. The next cuts to try are a clock gate on the counter's high part, flag and
+overflow bits, which change on at most half of the pclk cycles (this moves their clock insertion
+against the low bits, so the half-gray reads and the zone table must be rerun), and on the analog
+side the ring's dummy diffusion on the shared nodes, its keepers and the phase buffers, which go
+with the ring's next layout.
