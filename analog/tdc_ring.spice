@@ -115,44 +115,47 @@ XPK_b3 b3 a3 p3 VDDA sg13_lv_pmos w=1.5u l=0.13u
 XNK_b3 b3 a3 n3 VSS sg13_lv_nmos w=1u l=0.13u
 
 * phase buffers
-* XB1 1.2u/1u, XB2 2.5u/5u: most of the first edge is this buffer, because the starved ring
+* XB1 1.2u/1u, XB2 1.25u/2.5u: most of the first edge is this buffer, because the starved ring
 *   edge is slow. 0.6u/0.9u and 2u/3u took 124 ps of a 213 ps first edge at tt and 157 ps of
-*   242 ps at ss_cold. The first inverter is skewed for a rising phase. Every phase has the same
+*   242 ps at ss_cold. XB2 at 2.5u/5u cost 0.24 mW more at tt and made the first edge 11 ps
+*   later (schematic ring, trimmed): its gates load the starved first stage, and the phases
+*   drive only two comparators and the prescaler clock load. The first inverter is skewed for a
+*   rising phase. Every phase has the same
 *   buffer and each comparator sees a rising against a falling phase, so the skew moves every
 *   decision alike. It also stretches the phases' high half: at 1.5u/0.75u ph0 was low for
 *   only 125 ps at ss_cold, too short for the prescaler (ring_start, schematic).
 XB1N_4 m4 a0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_4 m4 a0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_4 ph4 m4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_4 ph4 m4 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_4 ph4 m4 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_4 ph4 m4 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_0 m0 b0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_0 m0 b0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_0 ph0 m0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_0 ph0 m0 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_0 ph0 m0 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_0 ph0 m0 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_1 m1 a1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_1 m1 a1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_1 ph1 m1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_1 ph1 m1 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_1 ph1 m1 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_1 ph1 m1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_5 m5 b1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_5 m5 b1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_5 ph5 m5 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_5 ph5 m5 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_5 ph5 m5 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_5 ph5 m5 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_6 m6 a2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_6 m6 a2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_6 ph6 m6 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_6 ph6 m6 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_6 ph6 m6 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_6 ph6 m6 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_2 m2 b2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_2 m2 b2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_2 ph2 m2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_2 ph2 m2 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_2 ph2 m2 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_2 ph2 m2 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_3 m3 a3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_3 m3 a3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_3 ph3 m3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_3 ph3 m3 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_3 ph3 m3 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_3 ph3 m3 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XB1N_7 m7 b3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XB1P_7 m7 b3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XB2N_7 ph7 m7 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XB2P_7 ph7 m7 VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+XB2N_7 ph7 m7 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XB2P_7 ph7 m7 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 
 * prescaler clock dummies
 * 1.8u/2.4u gate pair: about the TSPC clock input that ph0 drives (4.2u of gate)

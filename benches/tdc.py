@@ -51,7 +51,7 @@ EARLY_STOP = 5           # and the one whose first STOP rises 100 ps before STAR
 # Placement of the test intervals, the start offset measured on this design in earlier runs of
 # this bench. The intervals never move with the offset that a run measures, so an error in that
 # offset shows in code_error_lsb.
-PLACEMENT = {"tt": -154.3e-12, "ss_cold": -220.7e-12, "ff_hot": -123.1e-12}
+PLACEMENT = {"tt": -181.6e-12, "ss_cold": -232.4e-12, "ff_hot": -130.9e-12}
 PLACEMENT_BY_PROCESS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "tt", "fs": "tt"}
 
 

@@ -433,7 +433,7 @@ Double-sampling margins
 
 The margins below are read at the logic's inputs in one whole-TDC conversion a corner
 (``make zones``, design/zones.py, stop late in N's position 11), run on the circuits of commit
-ZONESRUN with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
+11c4a5b with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
 change of p and N as the logic sees them, and T1, T2 and the first sample's lag from the
 comparators' strobe, so the sample buffers and bridges are included. Each margin is the zone
 equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and N's zone

@@ -111,14 +111,14 @@ has the full table and the curves.
 | Analog power, full-range conversion (tdc) | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW |
 | Logic power, full-range conversion (tdc, own switching, typical Liberty) | | 0.60 | | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
-| Ring and buffers area (drawn layout) | | 1516.7 | | um2 |
+| Ring and buffers area (drawn layout) | | 1512.1 | | um2 |
 
 CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
 periods after the stop plus about 2 ns.
 
 ### Power at tt
 
-The tdc bench's after-range conversion at tt in the CI run of CIRUN, averaged from START to
+The tdc bench's after-range conversion at tt in the CI run of 11c4a5b, averaged from START to
 16 ns after it: the analog blocks on transistors (ring extracted), the logic from its own
 switching in that conversion on a synthesised netlist (zero delay, no wire or clock-tree
 capacitance; doc/notes/power.md).
@@ -161,7 +161,7 @@ flop's clock-to-output delay at the corner) and the model `homingtimer_cosim_mod
 
 | Block | Schematic | Layout | Extraction | DRC | LVS |
 |---|---|---|---|---|---|
-| tdc_ring | analog/tdc_ring.spice | layout/ring.py (`make layout`), 46.2 x 32.8 um, 1516.7 um2 | C only, 211 fF of wiring, simulated in both configurations | clean (kit KLayout deck) | match, 112 devices |
+| tdc_ring | analog/tdc_ring.spice | layout/ring.py (`make layout`), 46.2 x 32.7 um, 1512.1 um2 | C only, 207 fF of wiring, simulated in both configurations | clean (kit KLayout deck) | match, 112 devices |
 | tdc_bias | analog/tdc_bias.spice | not drawn | none | none | none |
 | tdc_comparator | analog/tdc_comparator.spice | not drawn | none | none | none |
 | tdc_edge_gate | analog/tdc_edge_gate.spice | not drawn | none | none | none |

@@ -86,7 +86,7 @@ schematic (schematic), the model on those netlists (model) or the routed logic (
 | Logic power, full-range conversion | | 0.60 | | mW | tdc, own switching on a synthesised netlist, typical Liberty |
 | Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA | ring_start, extracted |
 | Conversion latency, STOP to CODE | | | 4 RCLK periods + 2 ns | | tdc, extracted |
-| Ring and buffers area | | 1516.7 | | um2 | drawn layout |
+| Ring and buffers area | | 1512.1 | | um2 | drawn layout |
 
 One row of the specification is missed. The power at tt is 3.007 mW against 3 mW: 2.410 mW
 analog and 0.597 mW logic (doc/notes/power.md).
@@ -100,7 +100,7 @@ analog and 0.597 mW logic (doc/notes/power.md).
 | Edge gate | 0.017 | | |
 | Comparators | 0.000 | | |
 
-The breakdown is the tdc bench's after-range conversion at tt in the CI run of CIRUN, averaged
+The breakdown is the tdc bench's after-range conversion at tt in the CI run of 11c4a5b, averaged
 from START to 16 ns after it. The logic's figure comes from that conversion's own switching on a
 synthesised netlist at zero delay, so glitches and the routed wire and clock tree are not in it.
 The jitter estimate
@@ -156,7 +156,7 @@ the tdc bench does.
 
 ## Layout
 
-The ring and its phase buffers are the drawn core: 46.2 by 32.8 um, 1516.7 um2, drawn by
+The ring and its phase buffers are the drawn core: 46.2 by 32.7 um, 1512.1 um2, drawn by
 `layout/ring.py` (`make layout`), clean in the kit's KLayout DRC deck and matched by netgen
 through signoff (112 devices, 14 ports). The other blocks are schematic.
 

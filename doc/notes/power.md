@@ -17,7 +17,7 @@ averaged from START to 16 ns after it. Both halves come from that one transient.
 ## Breakdown at tt
 
 `signoff sim signoff/homingtimer.toml tdc --corner tt`, extracted ring, other blocks schematic,
-ITRIM 14.05 uA, on the circuits and logic of the commit that added this note:
+ITRIM 14.05 uA, on the circuits and logic of commit 11c4a5b, and the same figures in its CI run:
 
 | Part | mW |
 |---|---|
@@ -59,6 +59,37 @@ before, hold slack +0.1198 ns against +0.1278 ns, and no route violations. The w
 still the counter's. The routed capture skews moved by up to 8.9 ps, so
 logic/flow/capture_tree.csv was rewritten with `make flow`, and the flow bench now fails when the
 committed file and the routed design differ by more than 1 ps.
+
+## Phase buffers
+
+Three analog cuts were first compared on the ring's schematic (not its layout) at tt, each trimmed
+by ring_start and then run through the tdc bench's after-range conversion (scripts outside the
+repository, the circuits of 11c4a5b with one change each):
+
+| Ring | ITRIM (uA) | Ring power (mW) | Analog (mW) | First edge (ps) | Bin hold (%) |
+|---|---|---|---|---|---|
+| as drawn, XB2 2.5u/5u | 17.75 | 2.143 | 2.615 | 160.9 | 2.71 |
+| no dummy diffusion on the shared nodes | 18.94 | 2.142 | 2.631 | 156.8 | 2.79 |
+| keepers at half width | no trim, edges out of order | | | | |
+| XB2 1.8u/3.6u | 17.90 | 2.009 | 2.483 | 153.7 | 2.87 |
+| XB2 1.5u/3u | 17.97 | 1.950 | 2.424 | 151.4 | 2.96 |
+| XB2 1.25u/2.5u | 18.04 | 1.899 | 2.375 | 150.2 | 3.04 |
+
+The dummy diffusion costs no power: without it the trim needs more current for the same bin. At
+half width the keepers no longer hold the two edges apart, and the ring's edges stopped running
+round the comparators in order, so the trim failed. The phase buffers' second inverter is where
+the power goes: its gates load the starved first stage of the buffer, and the phases drive only
+two comparators, the prescaler clock or its dummy, and 4 fF of route. At ss_cold the first edge
+was 181.1, 174.3 and 173.7 ps for XB2 at 2.5u/5u, 1.8u/3.6u and 1.25u/2.5u.
+
+XB2 is now 1.25u/2.5u, in the schematic and the layout (two fingers each, as before). On the
+extracted ring at tt (`signoff sim signoff/homingtimer.toml tdc --corner tt`) the ring with its
+buffers fell from 1.991 to 1.803 mW, the analog power from 2.410 to 2.225 mW and the total from
+3.007 to 2.822 mW. The start offset moved from -154.3 to -181.6 ps, because the buffer now
+passes the first edge sooner, so the test intervals' placement offsets were taken again from
+the tdc bench at each corner. The comparator benches (comp_residue and the model's comparator
+deck) drive their comparators through 1u/2u inverters of their own, slower than the ring's
+buffers before and after the change.
 
 ## The flow's vectorless figure
 

@@ -34,8 +34,8 @@ gating row can reach out beyond the start of the row.
 | Item | Value | Source |
 |---|---|---|
 | width | 46.2 um | drawn layout, `python3 layout/ring.py` |
-| height | 32.8 um | drawn layout, `python3 layout/ring.py` |
-| area | 1516.7 um2 | drawn layout (`python3 layout/ring.py`), and signoff's tdc_ring.area_um2 agrees |
+| height | 32.7 um | drawn layout, `python3 layout/ring.py` |
+| area | 1512.1 um2 | drawn layout (`python3 layout/ring.py`), and signoff's tdc_ring.area_um2 agrees |
 | stage pitch | 8.7 um | drawn layout |
 
 ## Outputs and phase wires
