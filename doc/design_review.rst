@@ -433,7 +433,7 @@ Double-sampling margins
 
 The margins below are read at the logic's inputs in one whole-TDC conversion a corner
 (``make zones``, design/zones.py, stop late in N's position 11), run on the circuits of commit
-11c4a5b with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
+c305cb5 with the ring from its schematic and its own trim. d_p and D run from the ph0 rise to the
 change of p and N as the logic sees them, and T1, T2 and the first sample's lag from the
 comparators' strobe, so the sample buffers and bridges are included. Each margin is the zone
 equation's slack with the full 65 ps aperture on each side, for p's zone f = 0 to 4 and N's zone
@@ -453,46 +453,49 @@ x = 0 to 11. A negative margin means that the sample may fall within 65 ps of a 
      - p, first sample (ps)
      - N, first sample (ps)
    * - tt
-     - 148.6
-     - 341.8
-     - 57.8
-     - 248.9
-     - 428.1
-     - +35.2 / +22.3
-     - +21.3 / +98.7
-     - +156.7 / +25.8
-     - +401.0 / +219.0
+     - 159.4
+     - 351.3
+     - 57.9
+     - 248.5
+     - 428.2
+     - +24.1 / +33.4
+     - +11.9 / +108.1
+     - +145.9 / +36.6
+     - +391.6 / +228.4
    * - ss_cold
-     - 234.6
-     - 560.0
+     - 252.2
+     - 577.1
      - 90.8
-     - 363.0
-     - 697.8
-     - +63.4 / -5.9
-     - +72.7 / +47.3
-     - +103.7 / +78.8
-     - +215.8 / +404.2
+     - 362.7
+     - 697.7
+     - +45.5 / +12.0
+     - +55.5 / +64.5
+     - +86.0 / +96.5
+     - +198.6 / +421.4
    * - ff_hot
-     - 129.4
-     - 237.5
+     - 133.3
+     - 242.1
      - 40.0
-     - 190.8
+     - 190.3
      - 295.4
-     - -3.5 / +61.0
-     - -7.1 / +127.1
-     - +158.1 / +24.4
-     - +487.5 / +132.5
+     - -8.0 / +65.5
+     - -11.7 / +131.7
+     - +154.2 / +28.3
+     - +482.9 / +137.1
 
-Each pair is the slack after the change and before the next one. Three figures miss the full
-aperture: at ff_hot p's and N's second samples come 3.5 and 7.1 ps too close after their changes,
-and at ss_cold p's second sample comes 5.9 ps too close before p's next change. Against the run
-on 1911388 the ss_cold figure moved from +1.5 ps, mostly because the readout clock gate moved the
-routed capture skews (sample1's middle at the slow corner from -0.4 to +7.4 ps). Each side of a
-sample needs only its own part of the 65 ps aperture (the slow Liberty setup plus hold), so every
-case keeps some slack. The RTL sweep, which models 32.5 ps either side of each change, and the tdc
-bench's pairs across p's and N's zone edges at every corner pass. The first sample lags the
-comparators by the sample buffer and its bridge (40 to 91 ps), which is what leaves these
-margins thin.
+Each pair is the slack after the change and before the next one. Two figures miss the full
+aperture, both at ff_hot: p's and N's second samples come 8.0 and 11.7 ps too close after their
+changes. On 1911388 there were three misses (ff_hot 6.3 and 4.6 ps, ss_cold 1.5 ps short before
+p's next change). Since then the readout clock gate moved the routed capture skews (sample1's
+middle at the slow corner from -0.4 to +7.4 ps), and the smaller phase buffers of c305cb5 drive
+the prescaler's clock more slowly, so d_p grew by 10.7, 17.6 and 3.9 ps at tt, ss_cold and ff_hot.
+At ss_cold d_p is now 252.2 ps, above the 247 ps for which p's zone was laid out and the 240 ps
+that the RTL sweep reaches, though the margins taken on the waves still hold there.
+Each side of a sample needs only its own part of the 65 ps aperture (the slow Liberty setup plus
+hold), so every case keeps some slack. The RTL sweep, which models 32.5 ps either side of each
+change, and the tdc bench's pairs across p's and N's zone edges at every corner pass. The first
+sample lags the comparators by the sample buffer and its bridge (40 to 91 ps), which is what
+leaves these margins thin.
 
 Findings of the third review
 ----------------------------

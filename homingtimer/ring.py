@@ -13,9 +13,9 @@ PHASES = [f"ph{k}" for k in range(8)]
 PHASE_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
 TYPICAL_ITRIM_UA = 16.0
 # First guesses of the ITRIM search only, by the transient's largest step: the full-range trims
-# on the extracted ring in the CI run of 149e891, lsb_trim's at 2 ps and the tdc bench's at 5 ps
-START_ITRIM_UA = {"2p": {"tt": 14.0, "ss_cold": 54.68, "ff_hot": 4.451},
-                  "5p": {"tt": 14.05, "ss_cold": 55.29, "ff_hot": 4.467}}
+# on the extracted ring in the CI run of c305cb5, lsb_trim's at 2 ps and the tdc bench's at 5 ps
+START_ITRIM_UA = {"2p": {"tt": 14.1644, "ss_cold": 55.8929, "ff_hot": 4.5379},
+                  "5p": {"tt": 14.2211, "ss_cold": 56.4552, "ff_hot": 4.5551}}
 # d ln(LSB) / d ln(ITRIM) near 62.5 ps at tt
 TRIM_SLOPE = -0.4
 ITRIM_RANGE = (0.2, 5.0)

@@ -88,3 +88,10 @@ ring was not changed.
 The first-period error has to be removed in the ring: stage 1 and 2's first transitions after the
 gated stage 0 edge are 7.6 and 4 ps slow at ff_hot with an ideal bias. After that, a bias with
 twice the diode current holds the bin within 0.2 % at ff_hot and ss_cold.
+
+## After the smaller phase buffers
+
+With the phase buffers' second inverter at 1.25u/2.5u (commit c305cb5, doc/notes/power.md), the
+first period runs 2.06 % long at tt, 0.60 % at ss_cold and 4.09 % at ff_hot, and the lag at 16 ns
+is 0.19, 0.10 and 0.38 LSB (ring_start in the CI run of c305cb5, extracted ring), against 1.68,
+0.27 and 3.60 % and 0.15, 0.05 and 0.34 LSB before.

@@ -16,24 +16,25 @@ averaged from START to 16 ns after it. Both halves come from that one transient.
 
 ## Breakdown at tt
 
-`signoff sim signoff/homingtimer.toml tdc --corner tt`, extracted ring, other blocks schematic,
-ITRIM 14.05 uA, on the circuits and logic of commit 11c4a5b, and the same figures in its CI run:
+The tdc bench at tt in the CI run of c305cb5 (`.ci/run` on a fresh clone), extracted ring, other
+blocks schematic, ITRIM 14.22 uA. The second column is the same bench on 11c4a5b, before the
+phase buffers were made smaller, in its CI run.
 
-| Part | mW |
-|---|---|
-| Ring with phase buffers | 1.9905 |
-| Bias with ITRIM | 0.2766 |
-| Prescaler | 0.0594 |
-| Interface cells (VDDD) | 0.0669 |
-| Edge gate | 0.0168 |
-| Comparators | -0.0002 (none) |
-| Analog | 2.4101 |
-| Logic, counter (pclk) | 0.4781 |
-| Logic, capture (sample0 to sample2) | 0.0754 |
-| Logic, readout (rclk) | 0.0433 |
-| Logic, chop and shared | 0.0000 |
-| Logic | 0.5968 |
-| Total | 3.0069 |
+| Part | c305cb5 (mW) | 11c4a5b (mW) |
+|---|---|---|
+| Ring with phase buffers | 1.8032 | 1.9905 |
+| Bias with ITRIM | 0.2792 | 0.2766 |
+| Prescaler | 0.0588 | 0.0594 |
+| Interface cells (VDDD) | 0.0668 | 0.0669 |
+| Edge gate | 0.0168 | 0.0168 |
+| Comparators | 0.0000 | -0.0002 (none) |
+| Analog | 2.2248 | 2.4101 |
+| Logic, counter (pclk) | 0.4781 | 0.4781 |
+| Logic, capture (sample0 to sample2) | 0.0754 | 0.0754 |
+| Logic, readout (rclk) | 0.0433 | 0.0433 |
+| Logic, chop and shared | 0.0000 | 0.0000 |
+| Logic | 0.5968 | 0.5968 |
+| Total | 2.8216 | 3.0069 |
 
 The logic splits into registers 0.5388, clock cells 0.0375 (the pclk inverter and the readout's
 clock gate) and combinational 0.0204 mW. A combinational cell counts towards the clock of the
@@ -98,12 +99,24 @@ on the gated logic, 2.54 mW before). It sets toggle counts on the ports and regi
 spreads them through the combinational cells as if each toggled on its own, while the fine word,
 the captures and chop change once a conversion. The tdc bench no longer uses it.
 
+## What it cost
+
+On the extracted ring the smaller buffers make the first ring periods run longer against the
+trimmed bin. In the CI run of c305cb5 against that of 11c4a5b, ring_start's first period is 2.06
+against 1.68 % long at tt and 4.09 against 3.60 % at ff_hot, and the lag at 16 ns is 0.19 against
+0.15 LSB at tt and 0.38 against 0.34 LSB at ff_hot. The tdc bench sees it as code transitions that
+come later than the start offset, measured near START, predicts. At tt four of the nine intervals
+(at 0.1, 0.25, 0.25 and 0.3 of their bins) and at ff_hot two (0.25 and 0.3) now read one code
+low, so code_error_lsb is 0.80 at tt and ff_hot against 0.40 before, still inside the 1 LSB row.
+At ss_cold every interval still reads its ideal code (0.40). The model's figures hardly moved
+(DNL 0.31, INL 0.56, dnl_nominal 0.10 against 0.12 LSB), and the first edge is 144.3, 170.1 and
+135.8 ps at tt, ss_cold and ff_hot against 150.1, 171.3 and 145.8 ps.
+
 ## Not met yet
 
-The row misses by 0.007 mW, and the budget of 2.2 mW analog and 0.5 mW logic with 0.3 mW spare is
-missed on both sides. The ring with its phase buffers is 83 % of the analog power, and the counter
-80 % of the logic. The next cuts to try are a clock gate on the counter's high part, flag and
-overflow bits, which change on at most half of the pclk cycles (this moves their clock insertion
-against the low bits, so the half-gray reads and the zone table must be rerun), and on the analog
-side the ring's dummy diffusion on the shared nodes, its keepers and the phase buffers, which go
-with the ring's next layout.
+The row is met at 2.822 mW, but the budget of 2.2 mW analog and 0.5 mW logic with 0.3 mW spare is
+missed on both sides (2.225 and 0.597 mW). The ring with its phase buffers is 81 % of the analog
+power, and the counter 80 % of the logic. The next cuts to try are a clock gate on the counter's
+high part, flag and overflow bits, which change on at most half of the pclk cycles (this moves
+their clock insertion against the low bits, so the half-gray reads and the zone table must be
+rerun), and on the analog side the ring's next layout.

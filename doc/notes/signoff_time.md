@@ -118,6 +118,22 @@ ran through (115 and 113 s). The tool notes give reltol 1e-4 as the cure for the
 decks stay at 1e-4. Not taken, and with it three attempts are recorded: the sign-off stays at
 the 43.0 minutes of the CI run of b4d174f, short of 30.
 
+## On the current CI machine
+
+The CI run of 11c4a5b took 1,357 s, 22.6 minutes, for both configurations (homingtimer spec
+1,137 s and faults 220 s, tdc_ring 248 s beside it). Its benches did the same work as in the run of
+b4d174f, with the power measurement added to the tdc bench (about 2 s), and each took about half
+the CPU time: tdc 80.7 against 162.6 CPU-minutes, model 24.9 against 48.3, lsb_trim 6.2 against
+13.0, ring_start 3.3 against 7.1 (`python3 benches/cpu_times.py` on each run's spec folder). The
+tdc bench alone at tt took 1,550 CPU-seconds against 2,649 on the earlier machine. So the 30
+minutes are met on this machine because it is about twice as fast per core, not because of the
+three attempts above.
+
+The CI run of c305cb5 took 1,616 s (spec 1,336 s, faults 280 s). Its smaller phase buffers moved
+every trim away from the first guesses of START_ITRIM_UA, so lsb_trim, ring_start and ring_lsb
+took two or three transients a corner instead of one (lsb_trim 14.4 CPU-minutes against 6.2,
+tdc_ring's spec 775 s against 248 s). The first guesses now hold that run's trims. FINALRUN
+
 ## Measured and not taken
 
 - A ring netlist with each device's fingers merged into one device of m fingers (318 devices into
