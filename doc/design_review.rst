@@ -503,7 +503,7 @@ Findings of the third review
 A third review read the drawn ring, the model and the flow, and bisected code transitions of the
 whole TDC on the extracted ring. Its findings are R19 to R27. R25 (equal stage links) and R26
 (the bias lines' noise) are not closed yet and stay open under the two stretch rows. R24 is fixed
-in its measurement, but the power row it bears on still misses.
+in its measurement and its row is met, with its budget still missed.
 
 .. list-table::
    :header-rows: 1
@@ -580,8 +580,10 @@ in its measurement, but the power row it bears on still misses.
        typical Liberty, all in its own run, and prints the power of each analog block through
        its own 0 V source. The readout registers now take RCLK through a kit clock gate that
        opens only for the load: the logic fell from 0.735 to 0.597 mW on the same recording.
-       The row reads 3.007 mW at tt (2.410 analog, 0.597 logic), still over 3 mW, with the
-       ring at 1.99 mW and the counter at 0.48 mW (doc/notes/power.md).
+       The phase buffers' second inverter went from 2.5u/5u to 1.25u/2.5u, which took the
+       ring with its buffers from 1.99 to 1.80 mW. The row reads 2.822 mW at tt (2.225 analog,
+       0.597 logic), but the budget of 2.2 and 0.5 mW is still missed, and the smaller buffers
+       doubled the tdc bench's code error at tt and ff_hot to 0.80 LSB (doc/notes/power.md).
      - ``tdc`` at tt (``power_*``); ``tests/test_logic_power.py``,
        ``tests/test_tdc_power.py``.
    * - R27

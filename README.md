@@ -27,28 +27,28 @@ STOP shortly before START is refused however long the strobe's own delay path is
 
 ## Results
 
-The figures below come from the CI run of commit 149e891 (`.ci/run` on a fresh clone, which runs `signoff run` on both configurations). The ring is
+The figures below come from the CI run of commit e7813b7 (`.ci/run` on a fresh clone, which runs `signoff run` on both configurations). The ring is
 simulated from its extracted layout (C only) and the other blocks from their schematics, with the
-logic in d_cosim; the model takes its parameters from those same netlists. Only the power row
-misses among the gating rows, and it is in `signoff/pending` with its figure, so the verdict of
-signoff/homingtimer.toml is SIGNOFF OPEN.
+logic in d_cosim; the model takes its parameters from those same netlists. Every gating row is
+met, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows miss and gate
+nothing; they and the budgets that the design still misses stand in `signoff/pending`.
 
 | Row | Limit | Value | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| tdc_codes_typ | at most 1 LSB | 0.40 LSB | tt | extracted ring | met |
-| tdc_codes | at most 1 LSB | 0.40 LSB, every code the ideal one | every corner (ff_hot 0.401) | extracted ring | met |
+| tdc_codes_typ | at most 1 LSB | 0.80 LSB | tt | extracted ring | met |
+| tdc_codes | at most 1 LSB | 0.80 LSB | tt (ss_cold 0.40, ff_hot 0.80) | extracted ring | met |
 | tdc_monotonic | 0 | 0 | every corner | extracted ring | met |
-| power | at most 3 mW | 3.007 mW: 2.410 mW analog, 0.597 mW logic from the conversion's own switching | tt | extracted ring, synthesised logic | missed by 0.007 mW, pending |
-| lsb_trim | 61.25 to 63.75 ps | 62.50 to 62.52 ps, mean code width over codes 4 to 250 | ss_cold 62.52 | extracted ring | met |
-| ring_first_edge | at most 200 ps | 171.4 ps | ss_cold (tt 150.3, ff_hot 146.2) | extracted ring | met |
-| ring_settling | at most 2 % | 0.54 % | tt (ss_cold 0.17, ff_hot 0.20) | extracted ring | met |
+| power | at most 3 mW | 2.822 mW: 2.225 mW analog, 0.597 mW logic from the conversion's own switching | tt | extracted ring, synthesised logic | met |
+| lsb_trim | 61.25 to 63.75 ps | 62.50 to 62.55 ps, mean code width over codes 4 to 250 | ff_hot 62.55 | extracted ring | met |
+| ring_first_edge | at most 200 ps | 170.1 ps | ss_cold (tt 144.3, ff_hot 135.8) | extracted ring | met |
+| ring_settling | at most 2 % | 0.55 % | tt (ss_cold 0.14, ff_hot 0.24) | extracted ring | met |
 | comp_residue | sigma at most 5 ps | 2.14 ps | ss_cold (tt 1.11, ff_hot 0.75), 30 seeds | schematic | met |
-| dnl | at most 0.4 LSB | 0.31 LSB | ff_hot (tt 0.31, ss_cold 0.27), worst of 10 seeds | model | met |
-| inl | at most 1 LSB | 0.57 LSB | tt (ss_cold 0.37, ff_hot 0.53), worst of 10 seeds | model | met |
-| model_lsb | at most 3 % | 0.11 % | tt (ss_cold 0.02, ff_hot 0.07) | model against extracted ring | met |
-| dnl_nominal | at most 0.4 LSB | 0.13 LSB | ss_cold, no mismatch | model | met |
+| dnl | at most 0.4 LSB | 0.32 LSB | ff_hot (tt 0.22, ss_cold 0.24), worst of 10 seeds | model | met |
+| inl | at most 1 LSB | 0.55 LSB | ff_hot (tt 0.49, ss_cold 0.36), worst of 10 seeds | model | met |
+| model_lsb | at most 3 % | 0.08 % | tt (ss_cold 0.01, ff_hot 0.06) | model against extracted ring | met |
+| dnl_nominal | at most 0.4 LSB | 0.10 LSB | ss_cold, no mismatch | model | met |
 | jitter (stretch) | at most 0.15 LSB | 0.34 LSB | ff_hot (tt 0.25, ss_cold 0.09) | model, estimate from .noise | missed, gates nothing |
-| dnl_stretch (stretch) | at most 0.25 LSB | 0.31 LSB, 8 of 30 seeds outside | ff_hot | model | missed, gates nothing |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.32 LSB, 5 of 30 seeds outside | ff_hot | model | missed, gates nothing |
 | logic_bench | 0 failures | 0 | | RTL | met |
 | logic_reset | 0 unknowns | 0 | | RTL | met |
 | flow_route | 0 | 0 | | routed logic | met |
@@ -57,12 +57,16 @@ signoff/homingtimer.toml is SIGNOFF OPEN.
 | tdc_ring drc, lvs, ring_lsb | zero errors, match, 61.25 to 63.75 ps | clean, match; signoff/tdc_ring.toml ended SIGNOFF PASS | | drawn layout | met |
 
 The tdc bench finds the start offset by bisecting the code transition just after START to 1/16
-LSB, then converts nine intervals at fixed times, 0.1 to 0.9 of their bins. At every corner each
-of the nine came out as the ideal code for the measured offset, so the worst error is the 0.4 LSB
-by which the intervals at 0.1 and 0.9 of their bins sit from the bin centre; a code one off would
-read 0.6 to 1.4 LSB. Both half-LSB pairs fell either side of their zone edges (p's, and N's just
-after the half-gray junction) at every corner. The placement offsets are the offsets that this
-bench measured on the same design, so the positions came out at their nominal fractions.
+LSB, then converts nine intervals at fixed times, 0.1 to 0.9 of their bins. At ss_cold each of
+the nine came out as the ideal code for the measured offset, so the worst error is the 0.4 LSB by
+which the intervals at 0.1 and 0.9 of their bins sit from the bin centre. At tt four intervals
+(at 0.1, 0.25, 0.25 and 0.3 of their bins) and at ff_hot two (0.25 and 0.3) read one code low,
+so the worst error there is 0.80 LSB: the code transitions come later than the offset measured
+near START predicts, because the first ring periods run long. Before the phase buffers were made
+smaller every interval read its ideal code at every corner (CI run of 11c4a5b). Both half-LSB pairs
+fell either side of their zone edges (p's, and N's just after the half-gray junction) at every
+corner. The placement offsets are the offsets that this bench measured on the same design, so the
+positions came out at their nominal fractions.
 
 A STOP 100 ps before START no longer converts: before the edge gate's mutex, that interval coded
 0, 2 and 0 at tt, ss_cold and ff_hot with VALID high (tdc bench on commit df9cc9c). The edge-gate
@@ -70,22 +74,25 @@ deck puts the boundary 10 to 20 ps before START at tt and ss_cold and 0 to 10 ps
 ff_hot (doc/notes/stop_before_start.md).
 
 The trim now sets the mean code width over codes 4 to 250. From the third ring period on every
-period is within 0.2 % of it, but the first two run long (1.70 % at tt, 0.28 % at ss_cold,
-3.59 % at ff_hot in ring_start), so the lag against the trimmed bin is 0.16, 0.00 and 0.34 LSB at
-2 ns and 0.16, 0.05 and 0.34 LSB at 16 ns, against a 0.1 LSB budget. Most of that is the ring's
+period is within 0.2 % of it, but the first two run long (2.06 % at tt, 0.60 % at ss_cold,
+4.09 % at ff_hot in ring_start), so the lag against the trimmed bin is 0.20, 0.07 and 0.39 LSB at
+2 ns and 0.19, 0.10 and 0.38 LSB at 16 ns, against a 0.1 LSB budget. Most of that is the ring's
 own start rather than the bias, and the start offset takes it up (doc/notes/bin_hold.md). The
-power row misses by 0.007 mW (doc/notes/power.md). The logic's share now comes from the
-conversion's own switching, and the readout registers are clocked only after done.
+power row is met at 2.822 mW. The logic's share comes from the conversion's own switching, the
+readout registers are clocked only after done, and the phase buffers' second inverter is half
+its former width, which cost the accuracy margin above (doc/notes/power.md).
 The jitter estimate is set by the bias lines' noise, which every stage shares
 (doc/notes/jitter_bias_noise.md).
 
 The tdc bench at the four split supplies was rerun outside CI on commit b60d3db and met every
 row, 0.86 LSB at worst (doc/crossings.md). The block benches at the other crossing corners were
-last run on commit 7b12cfa and were not rerun on this design; they stand in `signoff/pending`. The design review (doc/design_review.rst) lists the
+last run on commit 7b12cfa and were not rerun on this design, nor was either on the smaller phase
+buffers; they stand in `signoff/pending`. The design review (doc/design_review.rst) lists the
 budgets that the design misses: the bin's hold over a conversion (R23), the unstarved stage at
 54.0 ps at ss 1.08 V against 52 ps, stage 0's bins up to 4.8 ps off the others on the drawn ring
-against 1.25 ps, the starve devices out of saturation at the top of the ITRIM range, and three
-double-sampling margins that fall 1.5 to 6.3 ps short of the full 65 ps aperture.
+against 1.25 ps, the starve devices out of saturation at the top of the ITRIM range, two
+double-sampling margins that fall 8.0 and 11.7 ps short of the full 65 ps aperture at ff_hot, and
+the power budget of 2.2 mW analog and 0.5 mW logic (2.225 and 0.597 mW).
 
 ## Key parameters
 
@@ -95,20 +102,20 @@ has the full table and the curves.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Mean code width over codes 4 to 250 after trim (lsb_trim) | 62.50 (tt) | 62.50 | 62.52 (ss_cold) | ps |
-| ITRIM for a 62.5 ps mean code width (lsb_trim) | 4.45 (ff_hot) | 14.0 | 54.7 (ss_cold) | uA |
+| Mean code width over codes 4 to 250 after trim (lsb_trim) | 62.50 (ss_cold) | 62.51 | 62.55 (ff_hot) | ps |
+| ITRIM for a 62.5 ps mean code width (lsb_trim) | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA |
 | ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
-| Start offset, by bisection to 1/16 LSB (tdc) | -220.7 (ss_cold) | -154.3 | -123.1 (ff_hot) | ps |
-| Code of a STOP 31 ps after START (tdc) | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB |
-| Range from START before OVER (tdc) | 15.78 (ss_cold) | 15.85 | 15.88 (ff_hot) | ns |
+| Start offset, by bisection to 1/16 LSB (tdc) | -232.4 (ss_cold) | -181.6 | -130.9 (ff_hot) | ps |
+| Code of a STOP 31 ps after START (tdc) | 2 (ff_hot) | 3 | 4 (ss_cold) | LSB |
+| Range from START before OVER (tdc) | 15.77 (ss_cold) | 15.82 | 15.87 (ff_hot) | ns |
 | STOP refused before START, at least (edge_gate deck, schematic) | 10 (ff_hot) | 20 | 20 (ss_cold) | ps |
-| DNL, worst of 10 seeds (model) | 0.27 (ss_cold) | 0.31 | 0.31 (ff_hot) | LSB |
-| INL, worst of 10 seeds (model) | 0.37 (ss_cold) | 0.57 | 0.53 (ff_hot) | LSB |
-| Ranging peak error inside the range, worst of 10 seeds (model) | 8.7 (ss_cold) | 23.0 | 25.1 (ff_hot) | ps |
+| DNL, worst of 10 seeds (model) | 0.22 (tt) | 0.22 | 0.32 (ff_hot) | LSB |
+| INL, worst of 10 seeds (model) | 0.36 (ss_cold) | 0.49 | 0.55 (ff_hot) | LSB |
+| Ranging peak error inside the range, worst of 10 seeds (model) | 11.5 (ss_cold) | 25.5 | 27.1 (ff_hot) | ps |
 | Accumulated jitter at full range, estimate (model) | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms |
-| First ring edge after en (ring_start) | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps |
-| Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA |
-| Analog power, full-range conversion (tdc) | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW |
+| First ring edge after en (ring_start) | 135.8 (ff_hot) | 144.3 | 170.1 (ss_cold) | ps |
+| Ring and buffer rest current, en low (ring_start) | 0.0004 (ss_cold) | 0.007 | 0.43 (ff_hot) | uA |
+| Analog power, full-range conversion (tdc) | 2.13 (ss_cold) | 2.22 | 2.57 (ff_hot) | mW |
 | Logic power, full-range conversion (tdc, own switching, typical Liberty) | | 0.60 | | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1512.1 | | um2 |
@@ -118,23 +125,25 @@ periods after the stop plus about 2 ns.
 
 ### Power at tt
 
-The tdc bench's after-range conversion at tt in the CI run of 11c4a5b, averaged from START to
+The tdc bench's after-range conversion at tt in the CI run of e7813b7, averaged from START to
 16 ns after it: the analog blocks on transistors (ring extracted), the logic from its own
 switching in that conversion on a synthesised netlist (zero delay, no wire or clock-tree
 capacitance; doc/notes/power.md).
 
 | Block | mW | Logic by clock | mW |
 |---|---|---|---|
-| Ring with phase buffers | 1.991 | Counter (pclk, 1 GHz) | 0.478 |
-| Bias with ITRIM | 0.277 | Capture (sample0 to sample2) | 0.075 |
+| Ring with phase buffers | 1.803 | Counter (pclk, 1 GHz) | 0.478 |
+| Bias with ITRIM | 0.279 | Capture (sample0 to sample2) | 0.075 |
 | Prescaler | 0.059 | Readout (RCLK, gated) | 0.043 |
 | Interface cells (VDDD) | 0.067 | Chop and shared | 0.000 |
 | Edge gate | 0.017 | | |
 | Comparators | 0.000 | | |
-| Analog | 2.410 | Logic | 0.597 |
+| Analog | 2.225 | Logic | 0.597 |
 
-The total is 3.007 mW against 3 mW. OpenSTA adds 0.240 mW of the logic figure from the flops'
-unconditional internal_power groups on top of their conditional ones.
+The total is 2.822 mW against 3 mW. OpenSTA adds 0.240 mW of the logic figure from the flops'
+unconditional internal_power groups on top of their conditional ones. The flow bench prints its
+vectorless estimate beside it (2.58 mW), which spreads set toggle counts through the logic as if
+each cell toggled on its own.
 
 ## Signal interface
 
@@ -202,9 +211,9 @@ not built yet. There are two configurations:
 | signoff/tdc_ring.toml | analog | the drawn ring: DRC, LVS, extraction and ring_lsb on the extracted ring with the schematic bias, comparators and prescaler as loads |
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy, each caught in the
-CI run of commit 149e891: the N zone ending two positions early in the logic (logic_bench, 60
-failures), the ring's kick compensation gates swapped (ring_settling, 11.5 % at ff_hot and 3.8 %
-at tt), stage 0's gating NMOS at 2u for 20u (dnl_nominal, 0.79 LSB at ss_cold) and, in
+CI run of commit e7813b7: the N zone ending two positions early in the logic (logic_bench, 60
+failures), the ring's kick compensation gates swapped (ring_settling, 11.4 % at ff_hot and 3.7 %
+at tt), stage 0's gating NMOS at 2u for 20u (dnl_nominal, 0.68 LSB at ss_cold) and, in
 signoff/tdc_ring.toml, two phase wires swapped in the layout (LVS).
 
 ## Benches
@@ -228,26 +237,26 @@ writes the capture skews that the RTL and tdc benches read (logic/README.md).
 | logic | the self-checking RTL sweep, with the routed capture skews of the flow, and the reset test in Icarus | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on homingtimer_logic at the slow and fast Liberty corners with a 5 % derate; routing violations, slack, capture skews, d_c and a vectorless logic power at typical for comparison; fails when the routed capture skews differ from logic/flow/capture_tree.csv by more than 1 ps | flow_route, flow_setup, flow_hold |
 
-The whole sign-off is meant to take 30 minutes on 8 cores, and it does not yet (signoff/pending,
-doc/notes/signoff_time.md). The CI run of commit 34bf722 took 2,617 s for both
-configurations, 43.6 minutes: the spec group of signoff/homingtimer.toml 2,207 s and its faults
-408 s, with signoff/tdc_ring.toml beside it on the same cores (the CI run of 149e891 had taken 50.8
-minutes). The clean CI run of b4d174f, with START 2 ns into each conversion and four tdc workers, took 2,578 s, 43.0 minutes (spec 2,160 s, faults 417 s). Every ring run of ring_start and the model is at 5 ps steps,
-lsb_trim's at 2 ps. The tdc bench is still most of the time: about 48 CPU-minutes a corner in 18
-conversions, of which about 60 % is the reset before START and the readout at 250 MHz, both idle.
-CPU time by bench in the run of 34bf722 (`python3 benches/cpu_times.py
-build/signoff/homingtimer/spec`; deck times are taken from their files, so they count waiting for
-a core):
+The whole sign-off is meant to take 30 minutes on 8 cores. The CI run of e7813b7 took 1,295 s
+for both configurations, 21.6 minutes: the spec group of signoff/homingtimer.toml 1,085 s and its
+faults 210 s, with signoff/tdc_ring.toml beside it on the same cores (243 s). Much the same work took
+43.0 minutes in the CI run of b4d174f on an earlier machine, whose cores were about half as fast;
+the three attempts to shorten it, none of which reached 30 minutes there, are in
+doc/notes/signoff_time.md. Every ring run of ring_start and the model is at 5 ps steps,
+lsb_trim's at 2 ps. The tdc bench is still most of the time, and about 60 % of it is the reset
+before START and the readout at 250 MHz, both idle. CPU time by bench in the run of e7813b7
+(`python3 benches/cpu_times.py build/signoff/homingtimer/spec`; deck times are taken from their
+files, so they count waiting for a core):
 
 | Bench | Runs | CPU time (min) |
 |---|---|---|
-| tdc | 3 | 162.6 |
-| comp_residue | 90 | 76.3 |
-| model | 33 | 48.3 |
-| lsb_trim | 3 | 13.0 |
-| ring_start | 3 | 7.1 |
-| flow | 1 | 3.9 |
-| logic | 1 | 0.4 |
+| tdc | 3 | 75.2 |
+| comp_residue | 90 | 33.2 |
+| model | 33 | 24.6 |
+| lsb_trim | 3 | 5.9 |
+| ring_start | 3 | 3.2 |
+| flow | 1 | 2.7 |
+| logic | 1 | 0.3 |
 
 ## Layout of the repository
 

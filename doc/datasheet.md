@@ -59,55 +59,57 @@ which leaves a trim DAC on VDDA 0.49 V.
 ## Electrical characteristics
 
 Min and max are over the corners tt, ss_cold and ff_hot, and typ is tt. Each figure comes from the
-CI run of commit 149e891 unless the row names another run; the view column says whether it is the
+CI run of commit e7813b7 unless the row names another run; the view column says whether it is the
 whole TDC on transistors with the ring extracted from its layout (extracted), a block on its
 schematic (schematic), the model on those netlists (model) or the routed logic (flow).
 
 | Parameter | Min | Typ | Max | Unit | Bench, view |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | bits | |
-| Mean code width over codes 4 to 250 after trim | 62.50 (tt) | 62.50 | 62.52 (ss_cold) | ps | lsb_trim, extracted |
-| ITRIM for a 62.5 ps mean code width | 4.45 (ff_hot) | 14.0 | 54.7 (ss_cold) | uA | lsb_trim, extracted |
-| Range from START before OVER | 15.78 (ss_cold) | 15.85 | 15.88 (ff_hot) | ns | tdc, extracted |
-| Start offset (STOP path less START path), bisected to 1/16 LSB | -220.7 (ss_cold) | -154.3 | -123.1 (ff_hot) | ps | tdc, extracted |
-| Code of a STOP 31 ps after START | 2 (ff_hot) | 2 | 4 (ss_cold) | LSB | tdc, extracted |
+| Mean code width over codes 4 to 250 after trim | 62.50 (ss_cold) | 62.51 | 62.55 (ff_hot) | ps | lsb_trim, extracted |
+| ITRIM for a 62.5 ps mean code width | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA | lsb_trim, extracted |
+| Range from START before OVER | 15.77 (ss_cold) | 15.82 | 15.87 (ff_hot) | ns | tdc, extracted |
+| Start offset (STOP path less START path), bisected to 1/16 LSB | -232.4 (ss_cold) | -181.6 | -130.9 (ff_hot) | ps | tdc, extracted |
+| Code of a STOP 31 ps after START | 2 (ff_hot) | 3 | 4 (ss_cold) | LSB | tdc, extracted |
 | STOP refused before START, at least | 10 (ff_hot) | 20 | 20 (ss_cold) | ps | edge_gate deck, schematic (doc/notes/stop_before_start.md) |
 | STOP ignored after a STOP edge | 0.40 (ff_hot) | 0.48 | 0.73 (ss_cold) | ns | edge gate alone in ngspice, schematic (same note) |
-| Code error of nine intervals, start offset subtracted | 0.40 (tt) | 0.40 | 0.401 (ff_hot) | LSB | tdc, extracted |
-| Lag against the trimmed bin at 16 ns | 0.05 (ss_cold) | 0.16 | 0.34 (ff_hot) | LSB | ring_start, extracted |
-| DNL, worst of 10 mismatch seeds | 0.27 (ss_cold) | 0.31 | 0.31 (ff_hot) | LSB | model |
-| INL, worst of 10 mismatch seeds | 0.37 (ss_cold) | 0.57 | 0.53 (ff_hot) | LSB | model |
-| DNL without mismatch | 0.13 (ss_cold) | 0.16 | 0.20 (ff_hot) | LSB | model |
+| Code error of nine intervals, start offset subtracted | 0.40 (ss_cold) | 0.80 | 0.80 (ff_hot) | LSB | tdc, extracted |
+| Lag against the trimmed bin at 16 ns | 0.10 (ss_cold) | 0.19 | 0.38 (ff_hot) | LSB | ring_start, extracted |
+| DNL, worst of 10 mismatch seeds | 0.22 (tt) | 0.22 | 0.32 (ff_hot) | LSB | model |
+| INL, worst of 10 mismatch seeds | 0.36 (ss_cold) | 0.49 | 0.55 (ff_hot) | LSB | model |
+| DNL without mismatch | 0.10 (ss_cold) | 0.16 | 0.24 (ff_hot) | LSB | model |
 | Comparator residue sigma, chopped, 30 seeds | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps | comp_residue, schematic |
 | Accumulated jitter at full range, estimate | 0.09 (ss_cold) | 0.25 | 0.34 (ff_hot) | LSB rms | model, from .noise |
-| First ring edge after en | 146.2 (ff_hot) | 150.3 | 171.4 (ss_cold) | ps | ring_start, extracted |
-| Third-cycle period error | 0.17 (ss_cold) | 0.54 | 0.20 (ff_hot) | % | ring_start, extracted |
-| Analog power, full-range conversion | 2.26 (ss_cold) | 2.41 | 2.83 (ff_hot) | mW | tdc, extracted |
+| First ring edge after en | 135.8 (ff_hot) | 144.3 | 170.1 (ss_cold) | ps | ring_start, extracted |
+| Third-cycle period error | 0.14 (ss_cold) | 0.55 | 0.24 (ff_hot) | % | ring_start, extracted |
+| Analog power, full-range conversion | 2.13 (ss_cold) | 2.22 | 2.57 (ff_hot) | mW | tdc, extracted |
 | Logic power, full-range conversion | | 0.60 | | mW | tdc, own switching on a synthesised netlist, typical Liberty |
-| Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.008 | 0.48 (ff_hot) | uA | ring_start, extracted |
+| Rest current of ring and buffers, en low | 0.0004 (ss_cold) | 0.007 | 0.43 (ff_hot) | uA | ring_start, extracted |
 | Conversion latency, STOP to CODE | | | 4 RCLK periods + 2 ns | | tdc, extracted |
 | Ring and buffers area | | 1512.1 | | um2 | drawn layout |
 
-One row of the specification is missed. The power at tt is 3.007 mW against 3 mW: 2.410 mW
+Every row of the specification is met. The power at tt is 2.822 mW against 3 mW: 2.225 mW
 analog and 0.597 mW logic (doc/notes/power.md).
 
 | Block at tt | mW | Logic at tt | mW |
 |---|---|---|---|
-| Ring with phase buffers | 1.991 | Counter (pclk, 1 GHz) | 0.478 |
-| Bias with ITRIM | 0.277 | Capture (sample0 to sample2) | 0.075 |
+| Ring with phase buffers | 1.803 | Counter (pclk, 1 GHz) | 0.478 |
+| Bias with ITRIM | 0.279 | Capture (sample0 to sample2) | 0.075 |
 | Prescaler | 0.059 | Readout (RCLK, gated) | 0.043 |
 | Interface cells (VDDD) | 0.067 | Chop and shared | 0.000 |
 | Edge gate | 0.017 | | |
 | Comparators | 0.000 | | |
 
-The breakdown is the tdc bench's after-range conversion at tt in the CI run of 11c4a5b, averaged
+The breakdown is the tdc bench's after-range conversion at tt in the CI run of e7813b7, averaged
 from START to 16 ns after it. The logic's figure comes from that conversion's own switching on a
 synthesised netlist at zero delay, so glitches and the routed wire and clock tree are not in it.
 The jitter estimate
 misses its 0.15 LSB stretch goal at tt and ff_hot; it is set by the bias lines' noise, which all
 stages share (doc/notes/jitter_bias_noise.md). The first two ring periods after the start run
-long (up to 3.6 % at ff_hot), which the start offset takes up; from the third period on the bin
-holds within 0.2 % of its trimmed value to 16 ns (doc/notes/bin_hold.md).
+long (up to 4.1 % at ff_hot), which the start offset takes up only in part; from the third period
+on the bin holds within 0.2 % of its trimmed value to 16 ns (doc/notes/bin_hold.md). At tt and
+ff_hot the code transitions therefore come up to about 0.3 LSB later than the start offset
+predicts, and the code error of the nine test intervals is 0.80 LSB there.
 
 A STOP edge that comes less than the dead time after an earlier STOP edge is lost, and this holds
 for an earlier edge before START too. A background photon up to 0.73 ns before the laser shot can
@@ -124,15 +126,15 @@ apart, because its window is cut by the range end.
 
 | Target | tt, no mismatch | ss_cold, no mismatch | ff_hot, no mismatch |
 |---|---|---|---|
-| 0.3 m | -13.1 | -1.2 | -22.3 |
-| 0.6 m | -12.6 | -1.8 | -19.4 |
-| 0.9 m | -8.4 | +0.2 | -13.8 |
-| 1.2 m | -7.5 | -1.1 | -11.8 |
-| 1.5 m | -5.7 | -1.0 | -8.5 |
-| 1.8 m | -1.3 | +0.1 | -3.2 |
-| 2.1 m | +0.5 | +0.3 | -0.2 |
-| worst inside the range, worst of 10 seeds | 23.0 | 8.7 | 25.1 |
-| 2.35 m (range end), worst of 10 seeds | 91.1 | 158.4 | 129.5 |
+| 0.3 m | -14.9 | -5.1 | -25.4 |
+| 0.6 m | -14.0 | -5.8 | -22.6 |
+| 0.9 m | -9.4 | -2.3 | -16.1 |
+| 1.2 m | -8.8 | -3.2 | -13.8 |
+| 1.5 m | -6.9 | -2.5 | -10.0 |
+| 1.8 m | -2.4 | -0.9 | -4.2 |
+| 2.1 m | -0.4 | -0.3 | -0.8 |
+| worst inside the range, worst of 10 seeds | 25.5 | 11.5 | 27.1 |
+| 2.35 m (range end), worst of 10 seeds | 106.6 | 119.6 | 119.1 |
 
 ## Conversion timing
 
@@ -165,12 +167,12 @@ through signoff (112 devices, 14 ports). The other blocks are schematic.
 ## Curves
 
 Code against interval at the three corners, with the offset conversions of the bisection near
-zero (tdc bench, extracted ring, CI run of commit 149e891; `doc/plot_transfer.py`):
+zero (tdc bench, extracted ring, CI run of commit e7813b7; `doc/plot_transfer.py`):
 
 ![code against interval](tdc_transfer.png)
 
 DNL and INL of the worst seed, and the histogram of a target at 1.5 m for that seed (model bench,
-CI run of commit 149e891, ff_hot seed 8; `doc/plot_dnl.py --worst`). The first bin is the
+CI run of commit e7813b7, ff_hot seed 2; `doc/plot_dnl.py --worst`). The first bin is the
 widest, and the INL falls by about 0.6 LSB over the range, most of it in the first codes, where
 the ring's first periods run long:
 

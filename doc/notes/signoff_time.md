@@ -132,7 +132,8 @@ three attempts above.
 The CI run of c305cb5 took 1,616 s (spec 1,336 s, faults 280 s). Its smaller phase buffers moved
 every trim away from the first guesses of START_ITRIM_UA, so lsb_trim, ring_start and ring_lsb
 took two or three transients a corner instead of one (lsb_trim 14.4 CPU-minutes against 6.2,
-tdc_ring's spec 775 s against 248 s). The first guesses now hold that run's trims. FINALRUN
+tdc_ring's spec 775 s against 248 s). The first guesses now hold that run's trims, and the CI run of e7813b7 took 1,295 s, 21.6
+minutes (spec 1,085 s, faults 210 s, tdc_ring 243 s beside it), with one trim transient a corner.
 
 ## Measured and not taken
 
