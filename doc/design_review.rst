@@ -501,9 +501,10 @@ Findings of the third review
 ----------------------------
 
 A third review read the drawn ring, the model and the flow, and bisected code transitions of the
-whole TDC on the extracted ring. Its findings are R19 to R27. R25 (equal stage links) and R26
-(the bias lines' noise) are not closed yet and stay open under the two stretch rows. R24 is fixed
-in its measurement and its row is met, with its budget still missed.
+whole TDC on the extracted ring. Its findings are R19 to R27; R28 came from a later reading of
+the documents. R25 (equal stage links) and R26 (the bias lines' noise) are not closed yet and
+stay open under the two stretch rows. R24 is fixed in its measurement and its row is met, with
+its budget still missed.
 
 .. list-table::
    :header-rows: 1
@@ -597,3 +598,9 @@ in its measurement and its row is met, with its budget still missed.
        differ from logic/flow/capture_tree.csv by more than 1 ps in any row.
      - datasheet; ``model`` (``peak_error_*``); signoff/pending; ``flow``;
        ``tests/test_capture_tree.py``.
+   * - R28
+     - ITRIM figures omitted the benches' 1 Mohm beside the trim source, and nothing said the
+       trim tracks neither supply nor temperature.
+     - minor
+     - README and datasheet state both.
+     - README, datasheet.

@@ -54,7 +54,7 @@ def main(table="design/lsb_itrim.csv", output="doc/lsb_itrim.png"):
         axis.set_major_locator(FixedLocator(ticks))
         axis.set_minor_locator(NullLocator())
         axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
-    axes.set_xlabel("ITRIM (uA)")
+    axes.set_xlabel("ITRIM source setting, 1 Mohm to VDDA beside it (uA)")
     axes.set_ylabel("LSB, ph0 period / 8 (ps)")
     axes.set_title("LSB against ITRIM, make lsb-sweep, extracted ring with schematic bias and loads",
                    fontsize=8)

@@ -103,8 +103,8 @@ has the full table and the curves.
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
 | Mean code width over codes 4 to 250 after trim (lsb_trim) | 62.50 (ss_cold) | 62.51 | 62.55 (ff_hot) | ps |
-| ITRIM for a 62.5 ps mean code width (lsb_trim) | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA |
-| ITRIM range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
+| ITRIM setting for a 62.5 ps mean code width, 1 Mohm to VDDA beside it (lsb_trim) | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA |
+| ITRIM setting range (0.2 to 5 times typical) | 3.2 | 16 | 80 | uA |
 | Start offset, by bisection to 1/16 LSB (tdc) | -232.4 (ss_cold) | -181.6 | -130.9 (ff_hot) | ps |
 | Code of a STOP 31 ps after START (tdc) | 2 (ff_hot) | 3 | 4 (ss_cold) | LSB |
 | Range from START before OVER (tdc) | 15.77 (ss_cold) | 15.82 | 15.87 (ff_hot) | ns |
@@ -119,6 +119,10 @@ has the full table and the curves.
 | Logic power, full-range conversion (tdc, own switching, typical Liberty) | | 0.60 | | mW |
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1512.1 | | um2 |
+
+ITRIM figures are the setting of a trim source with 1 Mohm output resistance to VDDA, as the
+trim benches model it (lsb_trim, ring_start, tdc and the model's ring runs); the pin also takes
+(VDDA - V(ITRIM))/1 Mohm (see the ITRIM pin below).
 
 CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
 periods after the stop plus about 2 ns.
@@ -152,7 +156,7 @@ each cell toggled on its own.
 | VDDA | supply | 1.2 V (1.08 to 1.32) | bias, ring, phase buffers, comparators, edge gate, prescaler |
 | VDDD | supply | 1.2 V (1.08 to 1.32) | logic, the standard cells between logic and analog nets, the counter-clock replica in the edge gate |
 | VSS | ground | | common ground |
-| ITRIM | input | VDDA | control current sunk into the bias diode, 3.2 to 80 uA (0.2 to 5 times the 16 uA typical); the pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C |
+| ITRIM | input | VDDA | control current sunk into the bias diode, set 3.2 to 80 uA (0.2 to 5 times the 16 uA typical) on a source with 1 Mohm to VDDA, as the trim benches model it; the pin also takes (VDDA - V(ITRIM))/1 Mohm, 0.5 to 1.1 uA with the pin at 0.23 to 0.59 V over the range and corners (doc/bias_operating_points.md), a fifth to a quarter of the ff_hot setting. The pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C. ITRIM sets the LSB at the supply and temperature at which it was trimmed and tracks neither (doc/lsb_itrim.png shows how far the corners lie apart), so the trim is repeated, or ITRIM made to follow, when VDDA or the temperature moves |
 | START | input | VDDA | rising edge enables the ring once RST_N has risen |
 | STOP | input | VDDA | the first rising edge after START is converted; an edge 20 ps or more before START (10 ps at ff_hot), a level held across START and later edges are ignored, and for 0.40 to 0.73 ns after any STOP edge the next one is too |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |

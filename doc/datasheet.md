@@ -27,7 +27,7 @@ current.
 | VDDA | supply | 1.2 V | bias, ring, phase buffers, comparators, edge gate, prescaler |
 | VDDD | supply | 1.2 V | logic and the standard cells between logic and analog nets |
 | VSS | ground | | common ground |
-| ITRIM | input | VDDA | trim current sunk into the bias diode; sets the LSB |
+| ITRIM | input | VDDA | trim current sunk into the bias diode; sets the LSB at the supply and temperature of the trim |
 | START | input | VDDA | rising edge starts a conversion once RST_N has risen |
 | STOP | input | VDDA | the first rising edge after START is converted; an edge 20 ps or more before START (10 ps at ff_hot), a level held across START and later edges are ignored, and for 0.40 to 0.73 ns after any STOP edge the next one is too |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
@@ -43,7 +43,7 @@ current.
 |---|---|---|---|---|
 | VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
-| ITRIM (pin range) | 3.2 | 16 | 80 | uA |
+| ITRIM (setting range, source with 1 Mohm to VDDA) | 3.2 | 16 | 80 | uA |
 | RCLK | | 250 | | MHz |
 | START and STOP edges, 10 to 90 % | | 50 | | ps |
 
@@ -56,6 +56,18 @@ at the other supply and temperature ends, sf, fs, and VDDA and VDDD at opposite 
 once outside CI (doc/crossings.md). The ITRIM pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C,
 which leaves a trim DAC on VDDA 0.49 V.
 
+The ITRIM setting range, the ITRIM for 62.5 ps under Electrical characteristics and the
+LSB-against-ITRIM plot give the setting of a trim source with 1 Mohm output resistance from VDDA
+to the pin, as the trim benches model it (lsb_trim, ring_start, tdc and the model's ring runs).
+The pin also takes (VDDA - V(ITRIM))/1 Mohm: with the pin at 0.23 to 0.59 V over the range and
+the corners (doc/bias_operating_points.md, schematic), that is 0.5 to 1.1 uA, a fifth to a
+quarter of the setting at ff_hot. A trim DAC without that resistor supplies the sum.
+
+ITRIM is a static trim. It sets the LSB at the supply and temperature at which it was trimmed
+and tracks neither; the LSB-against-ITRIM plot below shows how far the corners lie apart. The
+benches trim at their own operating point, so the trim is repeated, or ITRIM made to follow,
+when VDDA or the temperature moves.
+
 ## Electrical characteristics
 
 Min and max are over the corners tt, ss_cold and ff_hot, and typ is tt. Each figure comes from the
@@ -67,7 +79,7 @@ schematic (schematic), the model on those netlists (model) or the routed logic (
 |---|---|---|---|---|---|
 | Resolution | | 8 | | bits | |
 | Mean code width over codes 4 to 250 after trim | 62.50 (ss_cold) | 62.51 | 62.55 (ff_hot) | ps | lsb_trim, extracted |
-| ITRIM for a 62.5 ps mean code width | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA | lsb_trim, extracted |
+| ITRIM setting for a 62.5 ps mean code width, 1 Mohm to VDDA beside it | 4.54 (ff_hot) | 14.2 | 55.9 (ss_cold) | uA | lsb_trim, extracted |
 | Range from START before OVER | 15.77 (ss_cold) | 15.82 | 15.87 (ff_hot) | ns | tdc, extracted |
 | Start offset (STOP path less START path), bisected to 1/16 LSB | -232.4 (ss_cold) | -181.6 | -130.9 (ff_hot) | ps | tdc, extracted |
 | Code of a STOP 31 ps after START | 2 (ff_hot) | 3 | 4 (ss_cold) | LSB | tdc, extracted |
@@ -179,7 +191,9 @@ the ring's first periods run long:
 ![DNL and INL of the worst seed](dnl_inl.png)
 
 LSB against ITRIM at the three corners (`make lsb-sweep` on the extracted ring, run outside CI on
-the design of commit 5545daf; `doc/plot_lsb_itrim.py`):
+the design of commit 5545daf; `doc/plot_lsb_itrim.py`). ITRIM is the setting of a source with
+1 Mohm to VDDA beside it, so the pin takes (VDDA - V(ITRIM))/1 Mohm more. Each curve holds only
+at its corner's process, supply and temperature:
 
 ![LSB against ITRIM](lsb_itrim.png)
 
