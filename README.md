@@ -244,9 +244,11 @@ writes the capture skews that the RTL and tdc benches read (logic/README.md).
 The whole sign-off is meant to take 30 minutes on 8 cores. The CI run of e7813b7 took 1,295 s
 for both configurations, 21.6 minutes: the spec group of signoff/homingtimer.toml 1,085 s and its
 faults 210 s, with signoff/tdc_ring.toml beside it on the same cores (243 s). Much the same work took
-43.0 minutes in the CI run of b4d174f on an earlier machine, whose cores were about half as fast;
-the three attempts to shorten it, none of which reached 30 minutes there, are in
-doc/notes/signoff_time.md. Every ring run of ring_start and the model is at 5 ps steps,
+43.0 minutes in the CI run of b4d174f on an earlier machine, whose cores were about half as fast,
+and 31.5 minutes (1,889 s) in the CI run of 4faa6fb, the same benches on designs unchanged since
+e7813b7, with every bench taking about 1.5 times its CPU time; so the 30 minutes are met or
+missed with the machine's speed, and the row stays in signoff/pending. The three attempts to
+shorten it are in doc/notes/signoff_time.md. Every ring run of ring_start and the model is at 5 ps steps,
 lsb_trim's at 2 ps. The tdc bench is still most of the time, and about 60 % of it is the reset
 before START and the readout at 250 MHz, both idle. CPU time by bench in the run of e7813b7
 (`python3 benches/cpu_times.py build/signoff/homingtimer/spec`; deck times are taken from their

@@ -135,6 +135,13 @@ took two or three transients a corner instead of one (lsb_trim 14.4 CPU-minutes 
 tdc_ring's spec 775 s against 248 s). The first guesses now hold that run's trims, and the CI run of e7813b7 took 1,295 s, 21.6
 minutes (spec 1,085 s, faults 210 s, tdc_ring 243 s beside it), with one trim transient a corner.
 
+The CI run of 4faa6fb, whose circuits, benches and first guesses are those of e7813b7 (it changed
+documents only), took 1,889 s, 31.5 minutes (spec 1,588 s, faults 300 s, tdc_ring 340 s beside
+it). Every bench took more CPU time for the same runs: tdc 112.1 against 75.2 CPU-minutes, model
+35.6 against 24.6, comp_residue 41.3 against 33.2, lsb_trim 9.1 against 5.9, ring_start 5.1
+against 3.2, flow 3.7 against 2.7. The machine ran about 1.5 times slower per core in that run, and
+the same work then misses 30 minutes, so the row stays in signoff/pending.
+
 ## Measured and not taken
 
 - A ring netlist with each device's fingers merged into one device of m fingers (318 devices into
