@@ -120,9 +120,8 @@ has the full table and the curves.
 | Comparator residue sigma, 30 seeds (comp_residue) | 0.75 (ff_hot) | 1.11 | 2.14 (ss_cold) | ps |
 | Ring and buffers area (drawn layout) | | 1512.1 | | um2 |
 
-ITRIM figures are the setting of a trim source with 1 Mohm output resistance to VDDA, as the
-trim benches model it (lsb_trim, ring_start, tdc and the model's ring runs); the pin also takes
-(VDDA - V(ITRIM))/1 Mohm (see the ITRIM pin below).
+ITRIM figures are settings of a trim source with 1 Mohm to VDDA beside it; the ITRIM pin row
+below gives what the resistor adds.
 
 CODE, VALID and OVER are loaded on the fourth RCLK rising edge after done, so at most four RCLK
 periods after the stop plus about 2 ns.
@@ -156,7 +155,7 @@ each cell toggled on its own.
 | VDDA | supply | 1.2 V (1.08 to 1.32) | bias, ring, phase buffers, comparators, edge gate, prescaler |
 | VDDD | supply | 1.2 V (1.08 to 1.32) | logic, the standard cells between logic and analog nets, the counter-clock replica in the edge gate |
 | VSS | ground | | common ground |
-| ITRIM | input | VDDA | control current sunk into the bias diode, set 3.2 to 80 uA (0.2 to 5 times the 16 uA typical) on a source with 1 Mohm to VDDA, as the trim benches model it; the pin also takes (VDDA - V(ITRIM))/1 Mohm, 0.5 to 1.1 uA with the pin at 0.23 to 0.59 V over the range and corners (doc/bias_operating_points.md), a fifth to a quarter of the ff_hot setting. The pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C. ITRIM sets the LSB at the supply and temperature at which it was trimmed and tracks neither (doc/lsb_itrim.png shows how far the corners lie apart), so the trim is repeated, or ITRIM made to follow, when VDDA or the temperature moves |
+| ITRIM | input | VDDA | control current sunk into the bias diode, set 3.2 to 80 uA (0.2 to 5 times the 16 uA typical) on a source with 1 Mohm to VDDA, as the trim benches model it; the pin also takes (VDDA - V(ITRIM))/1 Mohm, 0.5 to 1.1 uA with the pin at 0.23 to 0.59 V over the range and corners (`make bias-op`, schematic, doc/bias_operating_points.md as committed with 6d1b935), a fifth to a quarter of the ff_hot setting. The pin sits at 0.594 V at 80 uA at ss, 1.08 V, -20 C. ITRIM sets the LSB at the supply and temperature at which it was trimmed and tracks neither (doc/lsb_itrim.png shows how far the corners lie apart), so the trim is repeated, or ITRIM made to follow, when VDDA or the temperature moves |
 | START | input | VDDA | rising edge enables the ring once RST_N has risen |
 | STOP | input | VDDA | the first rising edge after START is converted; an edge 20 ps or more before START (10 ps at ff_hot), a level held across START and later edges are ignored, and for 0.40 to 0.73 ns after any STOP edge the next one is too |
 | POR_N | input | VDDD | power-on reset, low once after power-up; clears the logic and the chop state |
@@ -246,7 +245,7 @@ for both configurations, 21.6 minutes: the spec group of signoff/homingtimer.tom
 faults 210 s, with signoff/tdc_ring.toml beside it on the same cores (243 s). Much the same work took
 43.0 minutes in the CI run of b4d174f on an earlier machine, whose cores were about half as fast,
 and 31.5 minutes (1,889 s) in the CI run of 4faa6fb, the same benches on designs unchanged since
-e7813b7, with every bench taking about 1.5 times its CPU time; so the 30 minutes are met or
+e7813b7, with every bench taking about 1.5 times its CPU time (30.0 minutes in that of 557b818); so the 30 minutes are met or
 missed with the machine's speed, and the row stays in signoff/pending. The three attempts to
 shorten it are in doc/notes/signoff_time.md. Every ring run of ring_start and the model is at 5 ps steps,
 lsb_trim's at 2 ps. The tdc bench is still most of the time, and about 60 % of it is the reset

@@ -58,10 +58,11 @@ which leaves a trim DAC on VDDA 0.49 V.
 
 The ITRIM setting range, the ITRIM for 62.5 ps under Electrical characteristics and the
 LSB-against-ITRIM plot give the setting of a trim source with 1 Mohm output resistance from VDDA
-to the pin, as the trim benches model it (lsb_trim, ring_start, tdc and the model's ring runs).
-The pin also takes (VDDA - V(ITRIM))/1 Mohm: with the pin at 0.23 to 0.59 V over the range and
-the corners (doc/bias_operating_points.md, schematic), that is 0.5 to 1.1 uA, a fifth to a
-quarter of the setting at ff_hot. A trim DAC without that resistor supplies the sum.
+to the pin, as the trim benches model it (lsb_trim, ring_start, tdc, the model's ring runs and
+`make lsb-sweep`). The pin also takes (VDDA - V(ITRIM))/1 Mohm: with the pin at 0.23 to 0.59 V
+over the range and the corners (`make bias-op`, schematic, doc/bias_operating_points.md as
+committed with 6d1b935), that is 0.5 to 1.1 uA, a fifth to a quarter of the setting at ff_hot.
+A trim DAC without that resistor supplies the sum.
 
 ITRIM is a static trim. It sets the LSB at the supply and temperature at which it was trimmed
 and tracks neither; the LSB-against-ITRIM plot below shows how far the corners lie apart. The

@@ -140,7 +140,8 @@ documents only), took 1,889 s, 31.5 minutes (spec 1,588 s, faults 300 s, tdc_rin
 it). Every bench took more CPU time for the same runs: tdc 112.1 against 75.2 CPU-minutes, model
 35.6 against 24.6, comp_residue 41.3 against 33.2, lsb_trim 9.1 against 5.9, ring_start 5.1
 against 3.2, flow 3.7 against 2.7. The machine ran about 1.5 times slower per core in that run, and
-the same work then misses 30 minutes, so the row stays in signoff/pending.
+the same work then misses 30 minutes, so the row stays in signoff/pending. The CI run of 557b818,
+also documents only, took 1,800 s, 30.0 minutes (spec 1,546 s, faults 254 s, tdc_ring 393 s).
 
 ## Measured and not taken
 
